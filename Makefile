@@ -1,0 +1,76 @@
+# ============================================================================
+# Makefile   build, benches and checks of the Alnair macro
+# ============================================================================
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+CONFIG     := signoff/alnair.toml
+BAND       ?= 2
+VCTRL      ?= 0.6
+CORNER     ?= tt
+TEMP       ?=
+
+COSIM_DIR  := build/cosim
+COSIM_LIB  := $(COSIM_DIR)/counters_cosim.so
+RTL        := rtl/counters.sv rtl/counters_cosim.sv
+
+# CORNER and TEMP name one of the locked corners
+corner_name = $(strip \
+  $(if $(filter tt,$(CORNER)),tt, \
+  $(if $(filter ss,$(CORNER)),$(if $(filter -40,$(TEMP)),ss_cold,ss_hot), \
+  $(if $(filter ff,$(CORNER)),ff_hot, \
+  $(CORNER)))))
+
+.PHONY: all cosim tb wake phase-noise pytest signoff test layout model clean
+
+all: cosim
+
+# ----------------------------------------------------------------------------
+# Counters for d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its library after a .v source; with SystemVerilog sources
+# it writes .so, which is renamed here
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module counters_cosim \
+	    $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+tb: $(COSIM_LIB)
+	signoff sim $(CONFIG) macro --corner $(corner_name) --samples 0 \
+	    --at band=$(BAND) --at vctrl=$(VCTRL)
+
+wake: $(COSIM_LIB)
+	signoff sim $(CONFIG) macro --corner $(corner_name) --samples 0 | grep -E 'wake_ns|period_error|^row|macro'
+
+phase-noise:
+	mkdir -p runs
+	signoff sim $(CONFIG) phase_noise --corner tt --samples 0 | tee runs/phase_noise.txt
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM_LIB)
+	signoff run $(CONFIG)
+
+test: pytest signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+layout model:
+	@echo "make $@ is not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf build
