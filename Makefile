@@ -46,7 +46,7 @@ $(COSIM_LIB): $(RTL)
 
 tb: $(COSIM_LIB)
 	signoff sim $(CONFIG) macro --corner $(corner_name) --samples 0 \
-	    --at band=$(BAND) --at vctrl=$(VCTRL)
+	    --at band=$(BAND) --at vctrl=$(VCTRL) --at t_stop=320n
 
 wake: $(COSIM_LIB)
 	signoff sim $(CONFIG) macro --corner $(corner_name) --samples 0 | grep -E 'wake_ns|period_error|^row|macro'

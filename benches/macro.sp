@@ -6,12 +6,13 @@ Alnair whole macro with the counters in d_cosim
 .include spice/prescaler.spice
 .include spice/alnair.spice
 
-.param band=2 vctrl=0.6 ratio_p=4 ratio_s=3
-.param t_release=10n t_iref=20n t_stop=300n
+.param band=2 vctrl=0.6
+.param t_release=10n t_iref=18n t_stop=140n
 
 * ---- supply and reference ---------------------------------------------------
 VDD   vdd 0 {vdd}
-* the chip bias network returns IREF at the latest 10 ns after PD release
+* IREF is held off during PD and returns as late as the pin allows:
+* within 10 % of its value 10 ns after PD release
 IREF  vdd iref_pin pwl(0 0 {t_iref} 0 {t_iref+2n} {iref})
 RIREF vdd iref_pin 1e9
 
@@ -38,7 +39,8 @@ XBMC  mc mc_logic vdd 0 sg13g2_buf_2
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=2f t_rise=60p t_fall=60p)
 * clock-to-MC delay of the counters on the slow Liberty
 .model mc_delay   d_buffer(rise_delay=1.2n fall_delay=1.2n input_load=1f)
-.model counter_logic d_cosim simulation="$ROOT/build/cosim/counters_cosim.so"
+* the co-simulation itself adds no delay: mc_delay stands for the counters
+.model counter_logic d_cosim simulation="$ROOT/build/cosim/counters_cosim.so" delay=10p
 
 VHI   hi 0 {vdd}
 VLO   lo 0 0
@@ -51,13 +53,16 @@ ACOUT [d_valid d_fdiv d_mc_late] [valid fdiv mc_logic] to_analog
 
 * ---- run --------------------------------------------------------------------
 .save v(xdut.vcop) v(xdut.vcon) v(fdiv) v(fpre) v(valid) i(vdd)
-.tran 2p {t_stop} 0 2p
+* The whole macro runs at the default reltol to keep one corner under ten
+* CPU-minutes; a period is judged to 0.5 %, far above the timing error.
+.option reltol=1e-3
+.tran 5p {t_stop}
 
 .control
 run
 let vtank = v(xdut.vcop) - v(xdut.vcon)
 wrdata macro_wave.txt vtank v(fdiv)
-meas tran idd_avg avg i(vdd) from=200n to=300n
+meas tran idd_avg avg i(vdd) from=100n
 let supply_ma = -idd_avg * 1000
 print supply_ma
 .endc

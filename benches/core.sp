@@ -1,0 +1,57 @@
+Alnair prescaler core at the input range
+* ============================================================================
+* core.sp   prescaler core, static MC, FPRE periods and selector timing
+* ============================================================================
+
+.include spice/prescaler.spice
+
+* The post script judges FPRE from t_start on, over a window of eleven
+* periods less one picosecond, so t_stop leaves room for eleven periods of
+* 16 input periods after it.
+.param t_pd=2n t_start=20n
+.param t_stop={t_start + 11.2*16/fin}
+
+* ---- supply and reference ---------------------------------------------------
+VDD   vdd 0 {vdd}
+IREF  vdd iref_pin {iref}
+RIREF vdd iref_pin 1e9
+XBIAS iref_pin 0 vbn vbv vbc1 vbc2 vm vdd 0 bias
+* bias lines cross the macro, about 150 um each
+XWB1  vbc1 0 cparasitic c=10f
+XWB2  vbc2 0 cparasitic c=10f
+
+* ---- control inputs through kit buffers -------------------------------------
+VPD   pd_src 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+100p} 0)
+XBPD  pd pd_src vdd 0 sg13g2_buf_2
+VMC   mc_src 0 pwl(0 0 0.5n 0 {0.5n+100p} {mc*vdd})
+XBMC  mc mc_src vdd 0 sg13g2_buf_2
+
+* ---- tank-like input --------------------------------------------------------
+* 50 ohm on each side, common mode one PMOS source-gate voltage below VDD
+VINP  srcp 0 sin({vdd-0.5} {vin_pk/2} {fin} 0 0 0)
+VINN  srcn 0 sin({vdd-0.5} {vin_pk/2} {fin} 0 0 180)
+RINP  srcp inp 50
+RINN  srcn inn 50
+
+* ---- core and counter clock load ----------------------------------------------
+XCORE inp inn mc pd vbc1 vbc2 fpre vdd 0 prescaler
+XBCK  fpre_buf fpre vdd 0 sg13g2_buf_4
+CCK   fpre_buf 0 20f
+
+* A symmetric netlist has no noise to leave its metastable point, so both
+* dividers start from one valid state.
+.ic v(xcore.dp)={vdd} v(xcore.dn)={vdd-0.4} v(xcore.xfull.sq)={vdd} v(xcore.xfull.sqb)={vdd-0.4}
+.ic v(xcore.i)={vdd} v(xcore.ib)={vdd-0.4} v(xcore.q)={vdd} v(xcore.qb)={vdd-0.4}
+
+* ---- run --------------------------------------------------------------------
+.save v(fpre) v(xcore.ck)
++ v(xcore.xsel.pn0) v(xcore.xsel.pn1) v(xcore.xsel.pn2) v(xcore.xsel.pn3)
++ v(xcore.xsel.sb0) v(xcore.xsel.sb1) v(xcore.xsel.sb2) v(xcore.xsel.sb3)
+.tran 4p {t_stop}
+
+.control
+run
+wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.pn0) v(xcore.xsel.pn1) v(xcore.xsel.pn2) v(xcore.xsel.pn3) v(xcore.xsel.sb0) v(xcore.xsel.sb1) v(xcore.xsel.sb2) v(xcore.xsel.sb3)
+.endc
+
+.end

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ============================================================================
+# core_post.py   FPRE miscount and selector timing of the core bench
+# ============================================================================
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, "tools")
+import edges
+
+# The window starts at t_start of the deck (--start) and holds exactly
+# WINDOW_PERIODS whole periods wherever the first edge falls: it is one
+# picosecond short of one period more.
+WINDOW_PERIODS = 10
+
+SIGNALS = ["fpre", "ck", "pn0", "pn1", "pn2", "pn3", "sb0", "sb1", "sb2", "sb3"]
+
+
+def require_env(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise edges.EdgeError(f"{name} is not set")
+    return float(value)
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+def high_times(times, values, level, start, stop):
+    """Each CK high time that starts and ends inside [start, stop]."""
+    rises = [t for t in edges.crossings(times, values, level, "rise") if start <= t <= stop]
+    falls = [t for t in edges.crossings(times, values, level, "fall") if start <= t <= stop]
+    found = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            found.append(later[0] - rise)
+    return found
+
+
+def select_margins(times, phase_n, select_n, vdd, start, stop):
+    """Setup and hold of one select flip-flop against its own phase.
+
+    A change of SB(k) must be settled before PN(k) next falls (the phase
+    starts at the multiplexer) and must begin after PN(k) last rose. Returns
+    two lists in seconds, one entry per SB(k) edge in [start, stop].
+    """
+    phase_start = edges.crossings(times, phase_n, vdd / 2, "fall")
+    phase_end = edges.crossings(times, phase_n, vdd / 2, "rise")
+    setups, holds = [], []
+    for direction, begin, settled in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+        begun = edges.crossings(times, select_n, begin * vdd, direction)
+        done = edges.crossings(times, select_n, settled * vdd, direction)
+        for finish in done:
+            if not start <= finish <= stop:
+                continue
+            first = max(t for t in begun if t <= finish)
+            following = [t for t in phase_start if t > finish]
+            preceding = [t for t in phase_end if t < first]
+            if not following or not preceding:
+                raise edges.EdgeError("a select edge has no phase around it")
+            setups.append(following[0] - finish)
+            holds.append(first - preceding[-1])
+    return setups, holds
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="FPRE miscount and selector timing of a core run")
+    parser.add_argument("--start", type=float, default=20e-9, help="window start in seconds, t_start of the deck")
+    arguments = parser.parse_args(argv)
+    start = arguments.start
+
+    try:
+        run_dir = os.environ.get("SIGNOFF_DIR", ".")
+        vdd = require_env("SIGNOFF_VDD")
+        fin = require_env("SIGNOFF_FIN")
+        mc = require_env("SIGNOFF_MC")
+
+        times, signals = edges.read_wrdata(os.path.join(run_dir, "core_wave.txt"))
+        if len(signals) != len(SIGNALS):
+            raise edges.EdgeError(f"core_wave.txt holds {len(signals)} vectors, expected {len(SIGNALS)}")
+        wave = dict(zip(SIGNALS, signals))
+
+        ratio = 15 if mc > 0.5 else 16
+        period = ratio / fin
+        stop = start + (WINDOW_PERIODS + 1) * period - 1e-12
+        if times[-1] < stop * (1 - 1e-6):
+            raise edges.EdgeError(f"the run ends at {times[-1]:.4g} s, before the window ends at {stop:.4g} s")
+
+        # A period counts as correct within half an input period.
+        fpre_edges = edges.crossings(times, wave["fpre"], vdd / 2, "rise")
+        miscount = edges.miscount(fpre_edges, period, start, stop, 0.5 / fin)
+    except edges.EdgeError as error:
+        print(f"core_post: {error}", file=sys.stderr)
+        return 1
+    print(f"miscount = {miscount}")
+
+    # Selector timing, printed beside the row figure
+    try:
+        ck_high = high_times(times, wave["ck"], vdd / 2, start, stop)
+        if len(ck_high) < 2 * WINDOW_PERIODS:
+            raise edges.EdgeError(f"only {len(ck_high)} CK pulses in the window")
+        setups, holds = [], []
+        for k in range(4):
+            found = select_margins(times, wave[f"pn{k}"], wave[f"sb{k}"], vdd, start, stop)
+            setups += found[0]
+            holds += found[1]
+        # Divide-by-16 holds the selection, so only divide-by-15 has steps to time.
+        if ratio == 15 and not setups:
+            raise edges.EdgeError("no select change in the window at divide-by-15")
+    except edges.EdgeError as error:
+        print(f"core_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"ck_high_min_ps = {min(ck_high) * 1e12:.1f}")
+    print(f"select_changes = {len(setups)}")
+    if setups:
+        print(f"step_margin_ps = {min(setups) * 1e12:.1f}")
+        print(f"step_hold_ps = {min(holds) * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+===============
+Alnair Datasheet
+===============
+
+1. Description
+==============
+
+Alnair is a hard macro for a 5 GHz WLAN synthesizer on IHP SG13G2. A complementary LC VCO drives a 15/16 dual-modulus prescaler built on imbalanced phase switching, which clocks the P and S counters. The division from VCO to FDIV is 15P + S. Every transistor is an sg13_lv device, and the macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C.
+
+2. Pins
+=======
+
+The macro pins are listed below. FPRE and MC join the analog core to the counters inside the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for the analog blocks and the counters
+   * - IREF
+     - input
+     - about 0.6 V
+     - 50 uA +/- 10 % driven into the pin by the chip bias network, which may remove it while PD is high
+   * - PD
+     - input
+     - CMOS
+     - power-down, active high; must be high while VDD ramps; resets the selection, the TSPC stages and the counters
+   * - VCTRL
+     - input
+     - 0.2 to 1.0 V
+     - loop filter voltage; the frequency rises with VCTRL
+   * - BAND[1:0]
+     - input
+     - CMOS
+     - band code; 0 selects the highest band
+   * - P[7:0], S[3:0]
+     - input
+     - CMOS
+     - ratio 15P + S for 2 <= P <= 255 and S < P, taken once per output cycle
+   * - FDIV
+     - output
+     - CMOS
+     - divided output, high for the first ceil(P/2) FPRE periods of each output cycle
+   * - VALID
+     - output
+     - CMOS
+     - low while P < 2 or S >= P, when the counters divide by 16 max(P, 2)
+
+3. Timing
+=========
+
+3.1 Reference Current at Wake-Up
+--------------------------------
+
+IREF must be within 10 % of its final value no later than 10 ns after PD falls. The wake-up time is counted from PD release with IREF returning at that latest time, so a chip that gates its reference with PD meets the wake-up row as long as its reference settles within the 10 ns.
+
+3.2 Modulus Control
+-------------------
+
+MC_LATENCY_TEXT
+
+3.3 Ratio Inputs
+----------------
+
+The counters take P and S at the FPRE edge that starts the last FPRE period of each output cycle, so a new ratio applies from the next output cycle on. After PD falls, the counters leave reset on the second FPRE edge and start a new output cycle.
