@@ -6,7 +6,8 @@ Alnair active power at 5.25 GHz, divide by 16
 .include spice/prescaler.spice
 .include spice/alnair.spice
 
-.param band=1 vctrl=0.6
+* band 1 reaches 5.25 GHz near 0.35 V at tt in vco_tuning
+.param band=1 vctrl=0.35
 
 * ---- supply and inputs ------------------------------------------------------
 VDD   vdd 0 {vdd}
@@ -30,22 +31,24 @@ XBCK  fpre_buf fpre vdd 0 sg13g2_buf_4
 CCK   fpre_buf 0 20f
 
 .save i(vddm) v(xdut.vcop) v(xdut.vcon) v(fpre) v(vdd)
-.tran 2p 90n 0 2p
+* default reltol, as in the macro bench, to keep the run short
+.option reltol=1e-3
+.tran 5p 70n
 
 .control
 run
 let vtank = v(xdut.vcop) - v(xdut.vcon)
-meas tran t_first when vtank=0 rise=250
-meas tran t_last  when vtank=0 rise=450
+meas tran t_first when vtank=0 rise=100
+meas tran t_last  when vtank=0 rise=300
 let vco_ghz = 200 / (t_last - t_first) * 1e-9
 print vco_ghz
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran fpre_first when v(fpre)=$&half rise=10
-meas tran fpre_last  when v(fpre)=$&half rise=20
-let fpre_ratio = (fpre_last - fpre_first) / (t_last - t_first) * 20
+meas tran fpre_first when v(fpre)=$&half rise=2
+meas tran fpre_last  when v(fpre)=$&half rise=7
+let fpre_ratio = (fpre_last - fpre_first) / (t_last - t_first) * 40
 print fpre_ratio
-meas tran i_macro avg i(vddm) from=50n to=90n
+meas tran i_macro avg i(vddm) from=40n to=70n
 let p_active_mw = i_macro * supply * 1000
 print p_active_mw
 .endc

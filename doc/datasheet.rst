@@ -63,7 +63,24 @@ IREF must be within 10 % of its final value no later than 10 ns after PD falls. 
 3.2 Modulus Control
 -------------------
 
-MC_LATENCY_TEXT
+The counters change MC on the rising edge of FPRE. The selector takes MC during the last CK period of each FPRE period, and its step shortens the CK period that follows, so an MC value set after FPRE rising edge n first sets the length of FPRE period n + 1, the one that starts at edge n + 1. This latency of one FPRE period is the counters' MC_LATENCY parameter.
+
+MC must be settled at the phase_sel pin within the window below after FPRE rises. The figures come from the core bench at ss_hot with a 5.6 GHz input, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MC change
+     - Latency of one period holds up to
+     - Latency becomes two periods from
+   * - 0 to 1, after a divide-by-16 period
+     - 1.92 ns
+     - 2.07 ns
+   * - 1 to 0, after a divide-by-15 period
+     - 1.65 ns
+     - 1.80 ns
+
+The counters are budgeted at 1.2 ns from FPRE to MC on the slow Liberty, which leaves 0.45 ns. The macro bench models that path as a 1.2 ns delay.
 
 3.3 Ratio Inputs
 ----------------

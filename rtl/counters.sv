@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module counters #(
-    parameter int MC_LATENCY = 0
+    parameter int MC_LATENCY = 1
 ) (
     input  logic       fpre,
     input  logic       pd,

@@ -11,7 +11,7 @@ module counters_cosim (
     output logic [2:0]  outputs
 );
 
-    counters #(.MC_LATENCY(0)) counters (
+    counters #(.MC_LATENCY(1)) counters (
         .fpre  (inputs[0]),
         .pd    (inputs[1]),
         .p     (inputs[9:2]),

@@ -104,7 +104,7 @@ XQN   Q     Z     VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u   $ half the PMOS f
 .subckt phase_sel_conv IN VTRIP PD OUT VDD VSS
 XCC   IN    G     cap_cmim      w=5u     l=5u      $ 38 fF, nine times the XI1 gate
 XRB   VTRIP G     VSS   rhigh         w=0.5u   l=4u      $ about 12 kohm, tau 0.5 ns for a fast wake
-XI1   G     A     VDD   VSS   phase_sel_inv  wn=1u  wp=2u       $ replica of the bias inverter
+XI1   G     A     VDD   VSS   phase_sel_inv  wn=1u  wp=2u       $ copied four times in the bias replica
 XG2   A     PD    B     VDD   VSS   phase_sel_nor2  wn=0.6u  wp=2.4u   $ one inverter
 XO1   B     BN    VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u    $ taper
 XO2   BN    OUT   VDD   VSS   phase_sel_inv  wn=2u  wp=4u        $ two NAND2, two AOI22, a clock pin and wire, 30 fF
@@ -118,10 +118,9 @@ XO2   BN    OUT   VDD   VSS   phase_sel_inv  wn=2u  wp=4u        $ two NAND2, tw
 
 * ---- power-down and converter bias -----------------------------------------
 XPDB  PD    PDB   VDD   VSS   phase_sel_inv  wn=0.4u  wp=0.8u    $ four reset gates
-* The replica is four converter inverters in parallel: its conductance sets
-* how fast VTRIP and the converter inputs settle after PD, 20 ns at ss_cold
-* with one inverter and 100 fF.
-XSWT  VT    PD    VDD   VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=2  $ wide, drops under 10 mV at the replica current
+* The replica is four converter inverters in parallel, so that VTRIP and the
+* converter inputs settle within 8 ns of PD release even at ss_cold.
+XSWT  VT    PD    VDD   VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=2  $ wide, so the replica sees nearly VDD
 XRPT  VTRIP VTRIP VT    VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=4  $ four times the converter XI1
 XRNT  VTRIP VTRIP VSS   VSS   sg13_lv_nmos  w=4u     l=0.13u  ng=4  $ four times the converter XI1
 XPDT  VTRIP PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u   $ takes every converter input to VSS in standby
@@ -231,4 +230,17 @@ XMX3  PN3   SB3   X3    VDD   VSS   phase_sel_nor2  wn=0.8u  wp=3u     $ one NOR
 XMX01 X0    X1    Y01   VDD   VSS   phase_sel_nor2s  wn=1.6u  wp=4u    $ one NAND2 input
 XMX23 X2    X3    Y23   VDD   VSS   phase_sel_nor2s  wn=1.6u  wp=4u    $ one NAND2 input
 XMXO  Y01   Y23   CK    VDD   VSS   phase_sel_nand2s  wn=2.4u  wp=3u   $ TSPC clock pins and wire, 12 fF
+
+* ---- estimated wire loads ---------------------------------------------------
+* converter outputs: about 30 um each across the selector
+Xw_ci   CI    VSS   cparasitic c=4f
+Xw_cib  CIB   VSS   cparasitic c=4f
+Xw_cq   CQ    VSS   cparasitic c=4f
+Xw_cqb  CQB   VSS   cparasitic c=4f
+* CKP reaches seven flip-flops, about 50 um
+Xw_ckp  CKP   VSS   cparasitic c=6f
+Xw_cka  CKA   VSS   cparasitic c=2f
+* ADVE and ADVB reach six AOI22 gates, about 25 um each
+Xw_adve ADVE  VSS   cparasitic c=3f
+Xw_advb ADVB  VSS   cparasitic c=3f
 .ends phase_sel

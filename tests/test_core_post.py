@@ -1,0 +1,94 @@
+# ============================================================================
+# test_core_post.py   core bench measures on synthetic prescaler waves
+# ============================================================================
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import core_post  # noqa: E402
+
+FIN = 5e9
+T_IN = 1 / FIN
+EDGE = 10e-12
+
+
+def pulse_train(starts, width, stop, high=1.2):
+    """Piecewise-linear pulses, as (time, value) breakpoints."""
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + EDGE, high), (start + width, high), (start + width + EDGE, 0.0)]
+    points.append((stop, 0.0))
+    return points
+
+
+def sample(points, times):
+    values, k = [], 0
+    for time in times:
+        while k + 1 < len(points) and points[k + 1][0] <= time:
+            k += 1
+        if k + 1 == len(points):
+            values.append(points[-1][1])
+            continue
+        (t0, v0), (t1, v1) = points[k], points[k + 1]
+        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+    return values
+
+
+def write_core_wave(directory, fpre_ratio, stop=60e-9, step=5e-12):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    fpre = pulse_train([1e-9 + k * fpre_ratio * T_IN for k in range(100) if 1e-9 + k * fpre_ratio * T_IN < stop],
+                       fpre_ratio * T_IN / 2, stop)
+    ck = pulse_train([1e-9 + k * 4 * T_IN for k in range(400) if 1e-9 + k * 4 * T_IN < stop], T_IN, stop)
+    signals = [sample(fpre, times), sample(ck, times)]
+    # phases and selects held static: phase 0 selected, no steps
+    signals += [[1.2] * len(times) for _ in range(4)]
+    signals += [[0.0] + [0.0] * (len(times) - 1)] + [[1.2] * len(times) for _ in range(3)]
+    with open(directory / "core_wave.txt", "w") as handle:
+        for k, time in enumerate(times):
+            handle.write(" ".join(f"{time:.12e} {signal[k]:.6e}" for signal in signals) + "\n")
+
+
+@pytest.fixture
+def run_env(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_FIN", str(FIN))
+    monkeypatch.setenv("SIGNOFF_MC", "0")
+    return tmp_path
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_divide_by_16_counts_no_miss(run_env, capsys):
+    write_core_wave(run_env, 16)
+    assert core_post.main(["--start", "5e-9"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["miscount"] == 0
+    assert printed["ck_high_min_ps"] == pytest.approx(200, abs=1)
+
+
+def test_divide_by_17_is_a_miscount(run_env, capsys):
+    write_core_wave(run_env, 17)
+    assert core_post.main(["--start", "5e-9"]) == 0
+    assert figures(capsys.readouterr().out)["miscount"] >= 9
+
+
+def test_missing_wave_fails(run_env):
+    assert core_post.main(["--start", "5e-9"]) == 1
+
+
+@pytest.mark.parametrize("widths", [(150e-12, 250e-12), (250e-12, 150e-12)])
+def test_least_ck_high_time_in_either_order(widths):
+    stop = 10e-9
+    points = pulse_train([1e-9], widths[0], 4e-9)[:-1] + pulse_train([5e-9], widths[1], stop)[1:]
+    times = [k * 1e-12 for k in range(int(stop / 1e-12) + 1)]
+    found = core_post.high_times(times, sample(points, times), 0.6, 0.0, stop)
+    assert min(found) == pytest.approx(150e-12, abs=1e-12)
+    assert len(found) == 2
