@@ -58,9 +58,6 @@ CCK   fpre_buf 0 20f
 .ic v(xcore.xtspc1.z)=0 v(xcore.xtspc2.z)=0
 
 * ---- run --------------------------------------------------------------------
-* The operating point does not converge at -40 C without a shunt on every
-* node (series stacks leave nodes floating); 1 Tohm adds 1 pA per volt.
-.option rshunt=1e12
 .save v(fpre) v(xcore.ck)
 + v(xcore.xsel.pn0) v(xcore.xsel.pn1) v(xcore.xsel.pn2) v(xcore.xsel.pn3)
 + v(xcore.xsel.sb0) v(xcore.xsel.sb1) v(xcore.xsel.sb2) v(xcore.xsel.sb3)

@@ -20,32 +20,32 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - Selector step through a Gray decoder at ss_hot, 5.6 GHz, MC = 1: six to eight gate levels against a 357 ps window, so CK is cut short and divide-by-15 miscounts.
      - high
      - The next selection is decoded a period ahead into four select flip-flops that drive the multiplexer directly, each clocked from its own phase.
-     - core bench at ss_hot prints step_margin_ps and ck_high_min_ps; STATE_R1
+     - core bench at ss_hot prints step_margin_ps and ck_high_min_ps; met: at ss_hot and 5.6 GHz with MC = 1 the step margin is 228 ps and the least CK high time 219 ps, with a miscount of 0 in all six cases
    * - R2
      - Stacked VCO tail at 1.08 V, ss_cold: the two thresholds alone take 1.02 V.
      - high
      - No tail. The NMOS pair is cross-coupled through cap_cmim and its gates are biased from VBN, a replica of IREF.
-     - vco_tuning prints core_ma and core_ratio at every corner; STATE_R2
+     - vco_tuning prints core_ma and core_ratio at every corner; met with one change: vco_tuning gives a DC core current of 36.0 times IREF at tt and 31.5 to 40.9 over the corners. A bypassed 75 ohm source resistor and a PD footer switch sit under the NMOS pair (see section 3)
    * - R3
      - Amplitude at ss_hot, BAND 3: 360 to 440 mV against 400 mV with 1.08 mA.
      - high
      - Core current about 1.8 mA at tt.
-     - vco_tuning amp_min_mv at every corner; STATE_R3
+     - vco_tuning amp_min_mv at every corner; met: amp_min_mv is 872 mV at ss_hot and at least 990 mV at the other corners
    * - R4
      - Band-switch pull-ups to VDD draw 13 to 130 uA in standby and put 1.6 V on an off switch.
      - high
      - Drains return through rppd to a driver at VM (off) or VSS (on); PD takes gates and drivers to VSS.
-     - standby at every band code, vco_tuning vmax_device_v; STATE_R4
+     - standby at every band code, vco_tuning vmax_device_v; open: 2.80 uA at ff_hot at every band code, from selector leakage (listed in signoff/pending); vmax_device_v is at most 1.50 V
    * - R5
      - Varactors DC-coupled to the tank turn on near VCTRL = 0.06 V at ss_hot, so coverage and model agreement fail.
      - high
      - Varactors AC-coupled through cap_cmim and biased from VBV.
-     - vco_tuning band spans at every corner; STATE_R5
+     - vco_tuning band spans at every corner; met: every corner covers at least 4.97 to 5.59 GHz
    * - R6
      - The div2_quad clock pair had no workable bias at ss_cold and ff_hot.
      - high
      - div2_quad is clock-as-tail, AC-coupled from DP/DN and biased from VBC2.
-     - quad and core benches; STATE_R6
+     - quad and core benches; met: quad at tt gives a phase error of -0.04 deg with no mismatch, and the core bench divides at ss_hot
    * - R7
      - A dead divider printed a miscount of 0, and a 0.5 % period test passes 1170 for 1171.
      - high
@@ -55,12 +55,12 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - A band capacitor fault left the bands overlapping, so no row failed.
      - medium
      - The planted fault drives the MSB switch from BAND[0]; vco_tuning prints 5.25 for both ends when no band reaches 5.25 GHz.
-     - two fault entries on the coverage rows; STATE_R8
+     - two fault entries on the coverage rows; met: with the fault planted, vco_tuning prints 5.25 GHz for both ends at every corner
    * - R9
      - The MC latency and window were misstated.
      - low
      - The latency is stated in the datasheet and the counters use it.
-     - macro bench prints every FDIV period; STATE_R9
+     - macro bench prints every FDIV period; met: the latency is one FPRE period (datasheet section 3.2), and the macro bench divides by 63 at tt and ss_hot
    * - R10
      - P = 1 left FDIV stuck high and P = 0 was undefined.
      - low
@@ -82,17 +82,24 @@ A second reading of the plan raised four more cases. Each was taken to the short
      - Covered by, state
    * - C1
      - Select flip-flops clocked by CK: a runt CK pulse leaves the selection at 0000 or 1111 and CK stops for good.
-     - STATE_C1_FIX
-     - STATE_C1
+     - Each select flip-flop is clocked by the converter output that starts the phase two input periods later, never by CK, and reloads from the pointer through a target register on every pointer edge.
+     - selection_upset row (core_upset bench at tt, selection forced to 0000 and 1111); miscount 0 in both
    * - C2
      - The core was to be drawn as four separate leaves, so the wires between them were never checked or extracted.
      - The layout script must place and route the four leaves as one prescaler cell, and the input-range row must run on that cell's extraction.
      - Not built yet; listed in signoff/pending
    * - C3
      - An inversion-mode varactor would need VBV above the supply at ss_cold to centre its transition at 0.6 V.
-     - STATE_C3_FIX
-     - STATE_C3
+     - The varactor stays an inversion-mode NMOS, because the kit's PMOS in accumulation switches near VGB = 0.85 V. Its gate bias VBV is 0.8 VDD from a resistor ladder, which the bias reaches at 1.08 V and -40 C, and the varactor and band steps were resized.
+     - vco_tuning at every corner: coverage met. The slope ratio over 0.2 to 1.0 V is 2.0 to 2.2 at tt and ff_hot but 4.6 to 6.6 at the slow corners, and the quadratic fit still holds within 0.30 % at 0.4 and 0.8 V in scratch runs
    * - C4
      - No return time for IREF after PD release, so a chip could gate IREF with PD and break the 200 ns wake-up.
      - The pin table requires IREF within 10 % of its value 10 ns after PD release. The macro bench holds IREF off during PD and restores it at that time.
-     - macro bench wake_ns at every corner; STATE_C4
+     - macro bench wake_ns at every corner; met: 69 ns at tt and 72 ns at ss_hot
+
+3. Changes to the Plan
+======================
+
+The VCO carries a 75 ohm rppd source resistor, bypassed by 1 pF, and an NMOS footer that PD opens, under its NMOS pair. Neither sets the current, which the NMOS pair still mirrors from VBN. The resistor stops the AC-coupled gate swing from raising the core current to 68 times IREF and the NMOS drain-to-gate voltage to 1.73 V. The footer removes the pair's leakage in standby. Together they drop about 0.15 V, and the NMOS drain-to-source voltage is still 0.33 V at ss_cold against the 150 mV that the plan asks.
+
+Each CML node drives one converter, not four. The four converters are identical, so I and Q are still loaded alike.

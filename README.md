@@ -19,7 +19,24 @@ The prescaler divides the VCO by 4 in two CML stages, selects one of four 25 %-d
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/alnair.toml` of commit d3343ad in a clean clone, on 2026-12-23. Every figure is from the schematic with estimated wire loads. No block is drawn or extracted yet, so no row is signed off on an extracted layout.
+
+| Row | Limit | Worst figure (corner) | State |
+|---|---|---|---|
+| Input range, 4.5 to 5.6 GHz, 15 and 16 | miscount 0 at ss_hot | 0 in all six cases (ss_hot) | met on the schematic; extraction not built |
+| Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.146 % (ss_hot) | met at every corner |
+| Wake-up to the first correct period | 200 ns | 78.1 ns (ss_cold) | met at every corner |
+| VCO coverage, low end | 5.15 GHz or below | 4.975 GHz (ss_hot) | met at every corner |
+| VCO coverage, high end | 5.35 GHz or above | 5.588 GHz (ff_hot) | met at every corner |
+| VCO amplitude | 400 mV differential peak | 872 mV (ss_hot) | met at every corner |
+| Standby, every band code | 2 uA | 2.80 uA (ff_hot) | not met, in signoff/pending |
+| Active power, divide-by-16 at 5.27 GHz | 12 mW | 6.54 mW (tt) | met |
+| Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | met |
+| Quadrature phase error, 3 sigma (stretch) | 3 deg | mean -0.18 deg, sigma 0.65 deg over 16 of 20 samples (tt) | printed; 4 samples failed their operating point in that run |
+| Phase noise at 1 MHz, Leeson estimate from .noise (stretch) | -102 dBc/Hz | -113.8 dBc/Hz (tt) | printed, an estimate |
+| Model agreement, counter bench, reset, slack, routing | | | not built, in signoff/pending |
+
+At ss_hot and 5.6 GHz with MC = 1 the core bench shows a step margin of 228 ps and a least CK high time of 219 ps. The macro draws 5.4 mA at tt in the power bench, of which the VCO core takes about 2.2 mA.
 
 ## 3. Use
 
