@@ -5,7 +5,7 @@ Alnair Design Review Findings
 1. Findings of the Plan Review
 ==============================
 
-The plan was reviewed before any circuit was drawn. Each finding below names the case that failed, its severity, the fix that the circuits carry and the bench or test that now covers it. The state column gives what the last signoff run showed.
+The plan was reviewed before any circuit was drawn. Each finding below names the case that failed, its severity, the fix that the circuits carry and the bench or test that now covers it. The states come from the signoff run of commit d3343ad on 2026-12-23, on the schematic, unless a scratch run is named.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - The MC latency and window were misstated.
      - low
      - The latency is stated in the datasheet and the counters use it.
-     - macro bench prints every FDIV period; met: the latency is one FPRE period (datasheet section 3.2), and the macro bench divides by 63 at tt and ss_hot
+     - macro bench prints every FDIV period; met: the latency is one FPRE period (datasheet section 3.2), and the macro bench divides by 63 within 0.15 % at every corner in the signoff run of commit d3343ad
    * - R10
      - P = 1 left FDIV stuck high and P = 0 was undefined.
      - low
@@ -95,7 +95,7 @@ A second reading of the plan raised four more cases. Each was taken to the short
    * - C4
      - No return time for IREF after PD release, so a chip could gate IREF with PD and break the 200 ns wake-up.
      - The pin table requires IREF within 10 % of its value 10 ns after PD release. The macro bench holds IREF off during PD and restores it at that time.
-     - macro bench wake_ns at every corner; met: 69 ns at tt and 72 ns at ss_hot
+     - macro bench wake_ns at every corner; met: 54 ns at ff_hot to 78 ns at ss_cold in the signoff run of commit d3343ad
 
 3. Changes to the Plan
 ======================

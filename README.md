@@ -52,4 +52,4 @@ The test command, which CI runs, builds the counter model, runs the pytest tests
 
 `make wake CORNER=ff TEMP=125` reports the time from PD release to the first correct divided period, and `make phase-noise` records the phase-noise estimate without gating anything. `make layout` and `make model` are not built yet.
 
-The kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator and Python 3 with pytest are required. The datasheet is doc/datasheet.rst, and the review findings with their state are in doc/design_review.rst.
+The kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator and Python 3 with pytest are required. The Alnair Datasheet and the Alnair Design Review Findings, with the state of each finding, are in doc/, beside one short note for each design failure met so far.
