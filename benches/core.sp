@@ -8,7 +8,7 @@ Alnair prescaler core at the input range
 * The post script judges FPRE from t_start on, over a window of eleven
 * periods less one picosecond, so t_stop leaves room for eleven periods of
 * 16 input periods after it.
-.param t_pd=2n t_start=20n
+.param t_pd=2n t_start=15n
 .param t_stop={t_start + 11.2*16/fin}
 
 * ---- supply and reference ---------------------------------------------------
@@ -45,13 +45,13 @@ CCK   fpre_buf 0 20f
 
 * ---- run --------------------------------------------------------------------
 .save v(fpre) v(xcore.ck)
-+ v(xcore.xsel.pn0) v(xcore.xsel.pn1) v(xcore.xsel.pn2) v(xcore.xsel.pn3)
-+ v(xcore.xsel.sb0) v(xcore.xsel.sb1) v(xcore.xsel.sb2) v(xcore.xsel.sb3)
++ v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb)
++ v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
 .tran 4p {t_stop}
 
 .control
 run
-wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.pn0) v(xcore.xsel.pn1) v(xcore.xsel.pn2) v(xcore.xsel.pn3) v(xcore.xsel.sb0) v(xcore.xsel.sb1) v(xcore.xsel.sb2) v(xcore.xsel.sb3)
+wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb) v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
 .endc
 
 .end

@@ -15,7 +15,10 @@ import edges
 # picosecond short of one period more.
 WINDOW_PERIODS = 10
 
-SIGNALS = ["fpre", "ck", "pn0", "pn1", "pn2", "pn3", "sb0", "sb1", "sb2", "sb3"]
+SIGNALS = ["fpre", "ck", "ci", "cq", "cib", "cqb", "s0", "s1", "s2", "s3"]
+
+# Phase k is the overlap of two converter outputs, the first of which starts it.
+PHASE_INPUTS = [("ci", "cqb"), ("cq", "ci"), ("cib", "cq"), ("cqb", "cib")]
 
 
 def require_env(name):
@@ -41,19 +44,24 @@ def high_times(times, values, level, start, stop):
     return found
 
 
-def select_margins(times, phase_n, select_n, vdd, start, stop):
+def phase_wave(first, second):
+    """Phase k as a wave that is high while both of its converter outputs are."""
+    return [min(a, b) for a, b in zip(first, second)]
+
+
+def select_margins(times, phase, select, vdd, start, stop):
     """Setup and hold of one select flip-flop against its own phase.
 
-    A change of SB(k) must be settled before PN(k) next falls (the phase
-    starts at the multiplexer) and must begin after PN(k) last rose. Returns
-    two lists in seconds, one entry per SB(k) edge in [start, stop].
+    A change of S(k) must be settled before phase k next starts at the
+    multiplexer and must begin after phase k last ended. Returns two lists in
+    seconds, one entry per S(k) edge in [start, stop].
     """
-    phase_start = edges.crossings(times, phase_n, vdd / 2, "fall")
-    phase_end = edges.crossings(times, phase_n, vdd / 2, "rise")
+    phase_start = edges.crossings(times, phase, vdd / 2, "rise")
+    phase_end = edges.crossings(times, phase, vdd / 2, "fall")
     setups, holds = [], []
     for direction, begin, settled in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
-        begun = edges.crossings(times, select_n, begin * vdd, direction)
-        done = edges.crossings(times, select_n, settled * vdd, direction)
+        begun = edges.crossings(times, select, begin * vdd, direction)
+        done = edges.crossings(times, select, settled * vdd, direction)
         for finish in done:
             if not start <= finish <= stop:
                 continue
@@ -108,8 +116,9 @@ def main(argv=None):
         if len(ck_high) < 2 * WINDOW_PERIODS:
             raise edges.EdgeError(f"only {len(ck_high)} CK pulses in the window")
         setups, holds = [], []
-        for k in range(4):
-            found = select_margins(times, wave[f"pn{k}"], wave[f"sb{k}"], vdd, start, stop)
+        for k, (first, second) in enumerate(PHASE_INPUTS):
+            phase = phase_wave(wave[first], wave[second])
+            found = select_margins(times, phase, wave[f"s{k}"], vdd, start, stop)
             setups += found[0]
             holds += found[1]
         # Divide-by-16 holds the selection, so only divide-by-15 has steps to time.

@@ -45,27 +45,28 @@ CCK   fpre_buf 0 20f
 .ic v(xcore.i)={vdd} v(xcore.ib)={vdd-0.4} v(xcore.q)={vdd} v(xcore.qb)={vdd-0.4}
 
 * ---- forced state -----------------------------------------------------------
-* Z of each select flip-flop is its select bit: upset = 0 starts with no
-* phase selected (CK stuck low), upset = 15 with all four (CK stuck high).
+* Z of each select flip-flop is the inverse of its select bit: upset = 0
+* starts with all four phases selected (CK stuck high), upset = 15 with none
+* (CK stuck low).
 .param zsel={vdd*upset/15}
 .ic v(xcore.xsel.xfs0.z)={zsel} v(xcore.xsel.xfs1.z)={zsel}
 .ic v(xcore.xsel.xfs2.z)={zsel} v(xcore.xsel.xfs3.z)={zsel}
 * every other flip-flop as PD would leave it: pointer and target at phase 0,
-* ADVQ, STEPQ and both TSPC stages low
+* no step request, STEPQ and both TSPC stages low
 .ic v(xcore.xsel.xfg1.z)=0 v(xcore.xsel.xfg0.z)=0
-.ic v(xcore.xsel.xft0.z)={vdd} v(xcore.xsel.xft1.z)=0 v(xcore.xsel.xft2.z)=0 v(xcore.xsel.xft3.z)=0
-.ic v(xcore.xsel.xfad.z)={vdd} v(xcore.xsel.xfst.z)={vdd}
+.ic v(xcore.xsel.xft0.z)=0 v(xcore.xsel.xft1.z)={vdd} v(xcore.xsel.xft2.z)={vdd} v(xcore.xsel.xft3.z)={vdd}
+.ic v(xcore.xsel.xfad.z)={vdd} v(xcore.xsel.xfan.z)=0 v(xcore.xsel.xfst.z)={vdd}
 .ic v(xcore.xtspc1.z)=0 v(xcore.xtspc2.z)=0
 
 * ---- run --------------------------------------------------------------------
 .save v(fpre) v(xcore.ck)
-+ v(xcore.xsel.pn0) v(xcore.xsel.pn1) v(xcore.xsel.pn2) v(xcore.xsel.pn3)
-+ v(xcore.xsel.sb0) v(xcore.xsel.sb1) v(xcore.xsel.sb2) v(xcore.xsel.sb3)
++ v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb)
++ v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
 .tran 4p {t_stop}
 
 .control
 run
-wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.pn0) v(xcore.xsel.pn1) v(xcore.xsel.pn2) v(xcore.xsel.pn3) v(xcore.xsel.sb0) v(xcore.xsel.sb1) v(xcore.xsel.sb2) v(xcore.xsel.sb3)
+wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb) v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
 .endc
 
 .end

@@ -28,8 +28,8 @@ XN5   C     Y     VSS   VSS   sg13_lv_nmos  w=1.5u   l=0.13u   $ matches XN4
 XNR   Z     PD    VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u   $ only has to hold Z against leakage
 
 * ---- output buffers --------------------------------------------------------
-XPB1  QB    Z     VDD   VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ fanout under three into XPB2 and XNB2
-XNB1  QB    Z     VSS   VSS   sg13_lv_nmos  w=0.8u   l=0.13u   $ half the PMOS for equal edges
+XPB1  QB    Z     VDD   VDD   sg13_lv_pmos  w=2.4u   l=0.13u   $ QB drives 8 fF of wire to the step request
+XNB1  QB    Z     VSS   VSS   sg13_lv_nmos  w=1.2u   l=0.13u   $ half the PMOS for equal edges
 XPB2  Q     QB    VDD   VDD   sg13_lv_pmos  w=3u     l=0.13u   $ drives 20 fF and a buffer in 40 ps at ss_hot
 XNB2  Q     QB    VSS   VSS   sg13_lv_nmos  w=1.5u     l=0.13u   $ half the PMOS for equal edges
 .ends tspc_div2

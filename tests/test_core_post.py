@@ -92,3 +92,28 @@ def test_least_ck_high_time_in_either_order(widths):
     found = core_post.high_times(times, sample(points, times), 0.6, 0.0, stop)
     assert min(found) == pytest.approx(150e-12, abs=1e-12)
     assert len(found) == 2
+
+
+def test_phase_is_the_overlap_of_its_two_converter_outputs():
+    stop = 4e-9
+    times = [k * 1e-12 for k in range(int(stop / 1e-12) + 1)]
+    first = sample(pulse_train([1e-9], 2 * T_IN, stop), times)
+    second = sample(pulse_train([1e-9 - T_IN], 2 * T_IN, stop), times)
+    phase = core_post.phase_wave(first, second)
+    rises = core_post.edges.crossings(times, phase, 0.6, "rise")
+    falls = core_post.edges.crossings(times, phase, 0.6, "fall")
+    assert rises == [pytest.approx(1e-9 + EDGE / 2, abs=1e-12)]
+    assert falls == [pytest.approx(1e-9 + T_IN + EDGE / 2, abs=1e-12)]
+
+
+@pytest.mark.parametrize("select_at", [1.6e-9, 1.9e-9])
+def test_step_margin_is_time_from_select_to_next_phase(select_at):
+    # phase k runs from 1.0 to 1.2 ns and starts again at 2.0 ns, and a select
+    # edge settles at select_at in between
+    stop = 3e-9
+    times = [k * 1e-12 for k in range(int(stop / 1e-12) + 1)]
+    phase = sample(pulse_train([1e-9, 2e-9], 0.2e-9, stop), times)
+    select = sample([(0.0, 0.0), (select_at - 0.9 * EDGE, 0.0), (select_at + 0.1 * EDGE, 1.2), (stop, 1.2)], times)
+    setups, holds = core_post.select_margins(times, phase, select, 1.2, 0.0, stop)
+    assert setups == [pytest.approx(2e-9 + EDGE / 2 - select_at, abs=1e-12)]
+    assert holds == [pytest.approx(select_at - 0.8 * EDGE - (1.2e-9 + EDGE / 2), abs=1e-12)]

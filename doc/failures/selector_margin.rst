@@ -1,0 +1,16 @@
+Selector Too Slow for Drawn Wiring
+==================================
+
+With the track lengths of the selector floorplan at 0.2 fF/um in place of the earlier estimates, the selector of the schematic macro could not divide by 15 at ss_hot much above 5.6 GHz. Three paths set the limit. The 25 % pulse passed a NAND2, a NOR2, a NOR2 and a NAND2 on its way to CK, 216 ps at 6.2 GHz. The pointer and the target register stepped three input periods after the step request was sampled, and the pointer's AOI22 and the falling-input setup of its TSPC flip-flop took longer than that, so the select flip-flops stepped and the pointer did not. The converter outputs drove every phase gate, pointer clock and select clock over 10 fF of wire, so their edges took 120 ps.
+
+The selector was rebuilt around these paths.
+
+- Each phase is one NAND3 of its two converter outputs and its select bit, and CK is one NAND4, so a phase reaches CK through two gates.
+- Each converter has a second output driver for the pointer clocks and the select flip-flops, so the multiplexer inputs carry 4 fF of wire.
+- XFAD and XFAN sample the step request and its inverse on CKA, three input periods after the selected phase, so ADVB and ADVE are each one gate from a flip-flop.
+- The pointer and the target register share CKT, two input periods after the selected phase, behind a two-inverter buffer that moves it about 70 ps later. That moves slack from the target setup to the select flip-flops' setup.
+- The pointer and the target register take separate copies of ADVB and ADVE.
+
+A stacked NAND4 brought back the fault of the earlier note on multiplexer symmetry: the phase on the bottom input charged three internal nodes and reached CK 32 ps late. Its NMOS stack is now split into two halves in opposite order.
+
+The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, on the tree of the commit that adds this note) now gives miscount 0 at 4.5, 5.05, 5.6 and 6.2 GHz with MC at 0 and 1. At 5.6 GHz with MC = 1 the least step margin is 121 ps and the least CK high time 280 ps. At 6.2 GHz they are 76 ps and 230 ps. The wider selector raised the standby current at ff_hot from 2.80 to 3.83 uA (standby bench, BAND 0).
