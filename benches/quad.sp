@@ -32,10 +32,15 @@ XFULL ckp ckn vbc1 dp dn vdd_full 0 div2_full
 XQUAD dp dn vbc2 i ib q qb vdd_quad 0 div2_quad
 
 * ---- phase selector load, divide-by-16 held -----------------------------------
+* The selector is held in power-down through the operating point and released
+* at 0.1 ns. With PD low and no clock its TSPC storage nodes float and its
+* converter inputs sit at their trip points, and a quarter of the mismatch
+* draws then found no operating point.
+VPDS  pd_sel 0 pwl(0 {vdd} 100p {vdd} 150p 0)
 VMC   mc 0 0
 VQ1   q1 0 0
 VQ2   q2 0 0
-XSEL  i ib q qb mc q1 q2 pd ck vdd 0 phase_sel
+XSEL  i ib q qb mc q1 q2 pd_sel ck vdd 0 phase_sel
 XWCK  ck 0 cparasitic c=10f
 
 * A symmetric netlist has no noise to leave its metastable point, so both
