@@ -14,12 +14,12 @@ import edges  # noqa: E402
 TOLERANCE_PCT = 0.5
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratio", type=int, required=True)
     parser.add_argument("--release", type=float, required=True, help="PD release time, s")
     parser.add_argument("--wave", default="macro_wave.txt")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.wave)
@@ -34,17 +34,17 @@ def main():
     out_edges = [t for t in edges.crossings(times, fdiv, vdd / 2, "rise") if t > arguments.release]
 
     # ---- each divided period against the VCO periods inside it -------------
+    counts = edges.input_edges_per_period(out_edges, vco_edges)
+    ratios = edges.period_ratios(out_edges, vco_edges)
     results = []
-    for number, (start, end) in enumerate(zip(out_edges, out_edges[1:]), 1):
-        inside = [t for t in vco_edges if start <= t < end]
-        if len(inside) < 2:
-            results.append((start, end, len(inside), math.inf))
+    for number, (start, end, count, ratio) in enumerate(zip(out_edges, out_edges[1:], counts, ratios), 1):
+        if ratio is None:
+            results.append((start, end, count, math.inf, math.inf))
             continue
-        vco_period = (inside[-1] - inside[0]) / (len(inside) - 1)
-        error = 100.0 * ((end - start) - arguments.ratio * vco_period) / (arguments.ratio * vco_period)
-        results.append((start, end, len(inside), error))
+        error = 100.0 * (ratio - arguments.ratio) / arguments.ratio
+        results.append((start, end, count, error, ratio))
         print(f"fdiv_period_ns_{number:02d} = {(end - start) * 1e9:.4f}")
-        print(f"vco_edges_{number:02d} = {len(inside)}")
+        print(f"vco_edges_{number:02d} = {count}")
 
     first = next((k for k, result in enumerate(results) if abs(result[3]) <= TOLERANCE_PCT), None)
     if first is None:
@@ -71,7 +71,9 @@ def main():
     correct = [result for result in settled if abs(result[3]) <= TOLERANCE_PCT]
     mean_period = sum(result[1] - result[0] for result in correct) / len(correct)
     print(f"fdiv_mhz = {1e-6 / mean_period:.4f}")
-    print(f"ratio_measured = {sum(result[2] for result in correct) / len(correct):.3f}")
+    # Each period over the mean VCO period inside it, so a VCO edge that
+    # lands on an output edge cannot move the ratio by a whole count.
+    print(f"ratio_measured = {sum(result[4] for result in correct) / len(correct):.2f}")
     print(f"vco_ghz = {1e-9 / vco_mean:.4f}")
     return 0
 

@@ -103,6 +103,24 @@ def period_errors(edge_times, period):
     return [100.0 * (length - period) / period for length in periods(edge_times)]
 
 
+def period_ratios(output_edges, input_edges):
+    """Each output period over the mean input period inside it, None below two input edges.
+
+    An input edge that lands on an output edge moves the count of a period by
+    one, but not its ratio, since the mean input period is taken from the
+    first and last input edge inside.
+    """
+    ratios = []
+    for earlier, later in zip(output_edges, output_edges[1:]):
+        inside = [time for time in input_edges if earlier <= time < later]
+        if len(inside) < 2:
+            ratios.append(None)
+            continue
+        input_period = (inside[-1] - inside[0]) / (len(inside) - 1)
+        ratios.append((later - earlier) / input_period)
+    return ratios
+
+
 def input_edges_per_period(output_edges, input_edges):
     """Count of input edges in each output period, for exact ratio checks."""
     counts = []
