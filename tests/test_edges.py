@@ -139,3 +139,25 @@ def test_one_period_too_long_is_a_miscount_in_both_orders():
     for trace in (long_first, long_last):
         assert edges.miscount(trace, period, good[0], good[0] + 10 * period + 0.5 * input_period,
                               0.5 * input_period) >= 1
+
+
+# ----------------------------------------------------------------------------
+# Ratio from periods
+# ----------------------------------------------------------------------------
+
+def test_period_ratio_ignores_input_edges_at_the_window_ends():
+    ratio = 63
+    input_period = 1 / 5e9
+    outputs = [k * ratio * input_period for k in range(4)]
+    inputs = [k * input_period for k in range(3 * ratio + 1)]
+
+    # the first output edge a hair after its input edge, the last a hair before
+    shifted = [outputs[0] + 0.1e-12] + outputs[1:-1] + [outputs[-1] - 0.1e-12]
+    assert edges.input_edges_per_period(shifted, inputs) == [ratio - 1, ratio, ratio]
+    assert edges.period_ratios(shifted, inputs) == pytest.approx([ratio] * 3, rel=1e-4)
+    assert edges.period_ratios(outputs, inputs) == pytest.approx([ratio] * 3, rel=1e-9)
+
+
+def test_period_ratio_needs_two_input_edges():
+    assert edges.period_ratios([0.0, 1e-9, 2e-9], [0.5e-9, 1.2e-9, 1.4e-9]) == [None, pytest.approx(5.0)]
+
