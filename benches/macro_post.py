@@ -71,9 +71,13 @@ def main(argv=None):
     correct = [result for result in settled if abs(result[3]) <= TOLERANCE_PCT]
     mean_period = sum(result[1] - result[0] for result in correct) / len(correct)
     print(f"fdiv_mhz = {1e-6 / mean_period:.4f}")
-    # Each period over the mean VCO period inside it, so a VCO edge that
-    # lands on an output edge cannot move the ratio by a whole count.
-    print(f"ratio_measured = {sum(result[4] for result in correct) / len(correct):.2f}")
+    # Take the ratio over the later half of the settled periods. The divider
+    # delay still drifts by tens of picoseconds for a few periods after wake,
+    # which shortens those periods by up to 0.15 %.
+    late = settled[len(settled) // 2:]
+    window_ratio = edges.period_ratios([late[0][0], late[-1][1]], vco_edges)[0]
+    if window_ratio is not None:
+        print(f"ratio_measured = {window_ratio / len(late):.2f}")
     print(f"vco_ghz = {1e-9 / vco_mean:.4f}")
     return 0
 

@@ -96,10 +96,11 @@ def run_post(capsys):
 # ----------------------------------------------------------------------------
 
 def test_vco_edges_at_the_window_ends_keep_the_ratio(run_env, capsys):
-    # The first output edge lands 0.1 ps after a VCO edge and every later one
-    # 0.1 ps before, so the first period counts 62 edges and the rest 63.
+    # Output edges up to the fifth land 0.1 ps after a VCO edge and the rest
+    # 0.1 ps before, so the fifth period, the first of the later half, counts
+    # 62 edges and every other one 63.
     periods = 8
-    rises = [vco_rise(20 + RATIO * k) + (0.1e-12 if k == 0 else -0.1e-12) for k in range(periods + 1)]
+    rises = [vco_rise(20 + RATIO * k) + (0.1e-12 if k <= 4 else -0.1e-12) for k in range(periods + 1)]
     stop = rises[-1] + 2e-9
     write_macro_wave(run_env, rises, stop)
 
@@ -107,14 +108,14 @@ def test_vco_edges_at_the_window_ends_keep_the_ratio(run_env, capsys):
     vco_edges = edges.crossings(times, tank, 0.0, "rise")
     out_edges = edges.crossings(times, fdiv, VDD / 2, "rise")
     counts = edges.input_edges_per_period(out_edges, vco_edges)
-    assert counts[0] == RATIO - 1
+    assert counts[4] == RATIO - 1
     assert sum(counts) / len(counts) == pytest.approx(RATIO - 1 / periods)
     assert edges.period_ratios(out_edges, vco_edges) == pytest.approx([RATIO] * periods, rel=1e-4)
 
     printed = run_post(capsys)
     assert printed["ratio_measured"] == pytest.approx(63.00, abs=1e-9)
     assert printed["period_error_pct"] < 0.01
-    assert printed["vco_edges_01"] == RATIO - 1
+    assert printed["vco_edges_05"] == RATIO - 1
     assert printed["wake_ns"] == pytest.approx((rises[1] - RELEASE) * 1e9, abs=1e-3)
 
 
@@ -133,8 +134,8 @@ def test_worst_period_error_in_either_order(run_env, capsys, errors):
     printed = run_post(capsys)
     assert printed["period_error_pct"] == pytest.approx(0.3, abs=1e-3)
     assert printed["periods_found"] == len(lengths)
-    mean_error = sum(lengths) / len(lengths) - 1
-    assert printed["ratio_measured"] == pytest.approx(RATIO * (1 + mean_error), abs=0.006)
+    late = lengths[len(lengths) // 2:]
+    assert printed["ratio_measured"] == pytest.approx(RATIO * sum(late) / len(late), abs=0.006)
 
 
 # ----------------------------------------------------------------------------
