@@ -35,7 +35,7 @@ RINP  srcp inp 50
 RINN  srcn inn 50
 
 * ---- core and counter clock load ----------------------------------------------
-XCORE inp inn mc pd vbc1 vbc2 fpre vdd 0 prescaler
+XCORE inp inn mc pd vbc1 vbc2 fpre vdd vdd vdd 0 prescaler
 XBCK  fpre_buf fpre vdd 0 sg13g2_buf_4
 CCK   fpre_buf 0 20f
 

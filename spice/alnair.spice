@@ -10,7 +10,7 @@ Xvco    VCOP VCON VCTRL BAND0 BAND1 PD VBN VBV VM VDD VSS       vco
 Xind    VCOP VCON                                               ind_lumped
 
 * ---- prescaler core ---------------------------------------------------------
-Xcore   VCOP VCON MC PD VBC1 VBC2 FPRE VDD VSS                  prescaler
+Xcore   VCOP VCON MC PD VBC1 VBC2 FPRE VDD VDD VDD VSS          prescaler
 
 * ---- estimated wire loads ---------------------------------------------------
 * tank to core: about 60 um of top metal each side
