@@ -19,11 +19,13 @@ XMP0  NPG   NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 
 XMPU  NPG   PDB   VDD   VDD   sg13_lv_pmos  w=1u    l=0.3u             $ PD turns the mirror off
 XMP1  VBC1  NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 to the VBC1 replica
 XMP2  VBC2  NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 to the VBC2 replica
-XMP4  VBNR  NPG   VDD   VDD   sg13_lv_pmos  w=12u   l=0.5u   ng=6      $ IREF/2 to the VCO replica
+XMP4  VBNR  NPG   VDD   VDD   sg13_lv_pmos  w=10u   l=0.5u   ng=5      $ 5/12 IREF to the VCO replica
 
 * ---- VCO pair replica ------------------------------------------------------
-* Two fingers against 72 in each VCO pair device, at IREF/2, give the pair
-* 36 x IREF. XRR and XRS copy the VCO source resistor and footer, scaled.
+* Two fingers against 72 in each VCO pair device, at 5/12 IREF, give the
+* pair 30 x IREF. XRR and XRS copy the VCO source resistor and footer,
+* scaled. The tank is voltage-limited at the fast corners, where more
+* current only adds harmonics and pulls the frequency down.
 XMR   VBNR  VBNR  RR    VSS   sg13_lv_nmos  w=2.7u  l=0.13u  ng=2      $ finger of the VCO NMOS pair
 XRR   RR    RS    VSS         rppd          w=0.5u  l=10.25u           $ 72 x the VCO source resistor
 XRS   RS    PDB   VSS   VSS   sg13_lv_nmos  w=0.67u l=0.13u            $ 1/72 of the footer
@@ -39,23 +41,32 @@ XMC2  VBC2  VBC2  VSS   VSS   sg13_lv_nmos  w=0.6u  l=0.13u            $ about 2
 XDC2  VBC2  PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
 
 * ---- Varactor bias and band-driver mid rail --------------------------------
-* One ladder of ten equal rhigh units gives VBV at 0.8 VDD and VM at 0.5 VDD.
-* The falling tank drags both lines through the varactor and band capacitors
-* at wake, so they come from about 4 kohm rather than from a mirror. At 0.8
-* VDD the varactor gates stay below 1.6 V at the ff_hot swing.
-XMPL  VLT   PD    VDD   VDD   sg13_lv_pmos  w=20u   l=0.3u   ng=4      $ PD opens the ladder; 0.5 kohm, long for leakage
-XRL1  VLT   VL1   VSS         rhigh         w=0.5u  l=0.81u            $ 2.7 kohm unit, 22 uA at 1.2 V
-XRL2  VL1   VBV   VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL3  VBV   VL3   VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL4  VL3   VL4   VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL5  VL4   VM    VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL6  VM    VL6   VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL7  VL6   VL7   VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL8  VL7   VL8   VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL9  VL8   VL9   VSS         rhigh         w=0.5u  l=0.81u            $ unit
-XRL10 VL9   VSS   VSS         rhigh         w=0.5u  l=0.81u            $ unit
+* VBV is one varactor, diode-connected, between two rppd, so it sits about a
+* varactor threshold above 0.55 of the ladder and follows the varactors over
+* process and temperature, rising with VDD at half the former rate. The
+* varactors then pass their threshold near mid VCTRL at every corner, and
+* their gates stay below 1.5 V at the fast, cold, high-supply crossing.
+* Both ladders are rppd at near 2 kohm: small rhigh units carried most of
+* the flicker on VBV.
+XMPL  VLT   PD    VDD   VDD   sg13_lv_pmos  w=30u   l=0.5u   ng=6      $ PD opens both ladders; 0.55 kohm, long for leakage
+XRV1  VLT   VBV   VSS         rppd          w=1u    l=12.5u            $ 3.25 kohm, 100 uA at 1.2 V
+XMVR  VBV   VBV   VCV   VSS   sg13_lv_nmos  w=68u   l=0.3u   ng=34     $ one varactor, source near mid VCTRL
+XRV2  VCV   VSS   VSS         rppd          w=1u    l=17u              $ 4.4 kohm, 0.44 V at tt
 XCV   VBV   VSS               cap_cmim      w=10u   l=10u              $ 0.15 pF
 XDV   VBV   PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
+
+* Ten equal units give VM at 0.5 VDD. The falling tank drags VM through the
+* band capacitors at wake, so it comes from a ladder rather than a mirror.
+XRL1  VLT   VL1   VSS         rppd          w=0.5u  l=4.23u            $ 2.7 kohm unit, 22 uA at 1.2 V
+XRL2  VL1   VL2   VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL3  VL2   VL3   VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL4  VL3   VL4   VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL5  VL4   VM    VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL6  VM    VL6   VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL7  VL6   VL7   VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL8  VL7   VL8   VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL9  VL8   VL9   VSS         rppd          w=0.5u  l=4.23u            $ unit
+XRL10 VL9   VSS   VSS         rppd          w=0.5u  l=4.23u            $ unit
 XCM   VM    VSS               cap_cmim      w=10u   l=10u              $ 0.15 pF
 XDM   VM    PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
 

@@ -12,7 +12,7 @@ XPDN  PDB   PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u
 * ---- Cross-coupled pairs ---------------------------------------------------
 XMP1  VCOP  VCON  VDD   VDD   sg13_lv_pmos  w=180u  l=0.13u  ng=90     $ gm/Id near 11 at 0.9 mA
 XMP2  VCON  VCOP  VDD   VDD   sg13_lv_pmos  w=180u  l=0.13u  ng=90     $ matches XMP1
-XMN1  VCOP  GN1   NS    VSS   sg13_lv_nmos  w=97.2u l=0.13u  ng=72     $ 36 x the bias replica at IREF/2
+XMN1  VCOP  GN1   NS    VSS   sg13_lv_nmos  w=97.2u l=0.13u  ng=72     $ 36 x the bias replica device
 XMN2  VCON  GN2   NS    VSS   sg13_lv_nmos  w=97.2u l=0.13u  ng=72     $ matches XMN1
 XCN1  GN1   VCON              cap_cmim      w=20u   l=20u              $ 0.6 pF, gate swing ratio about 0.8
 XCN2  GN2   VCOP              cap_cmim      w=20u   l=20u              $ matches XCN1
@@ -32,12 +32,12 @@ XFT   NT    PDB   VSS   VSS   sg13_lv_nmos  w=48u   l=0.13u  ng=24     $ about 1
 * ---- Varactors -------------------------------------------------------------
 * Inversion-mode NMOS with the gate on the coupled node at VBV and source and
 * drain on VCTRL, so the capacitance falls as VCTRL rises.
-XCV1  VGP   VCOP              cap_cmim      w=25.3u l=25.3u            $ 0.96 pF, 4.2 x the largest varactor C
+XCV1  VGP   VCOP              cap_cmim      w=25.3u l=25.3u            $ 0.96 pF, 3.8 x the largest varactor C
 XCV2  VGN   VCON              cap_cmim      w=25.3u l=25.3u            $ matches XCV1
-XRV1  VGP   VBV   VSS         rhigh         w=0.5u  l=3.2u             $ 10 kohm, light load on the tank
-XRV2  VGN   VBV   VSS         rhigh         w=0.5u  l=3.2u             $ matches XRV1
-XMV1  VCTRL VGP   VCTRL VSS   sg13_lv_nmos  w=62u   l=0.3u   ng=31     $ 230 fF in inversion, 4.2 % or more per band
-XMV2  VCTRL VGN   VCTRL VSS   sg13_lv_nmos  w=62u   l=0.3u   ng=31     $ matches XMV1
+XRV1  VGP   VBV   VSS         rppd          w=0.5u  l=9.6u             $ 5 kohm, 6 nV/sqrt(Hz) on the gates, 5 % of the tank loss
+XRV2  VGN   VBV   VSS         rppd          w=0.5u  l=9.6u             $ matches XRV1
+XMV1  VCTRL VGP   VCTRL VSS   sg13_lv_nmos  w=68u   l=0.3u   ng=34     $ 250 fF in inversion, 4.2 % or more per band
+XMV2  VCTRL VGN   VCTRL VSS   sg13_lv_nmos  w=68u   l=0.3u   ng=34     $ matches XMV1
 
 * ---- Band bank -------------------------------------------------------------
 * Each switch floats between its two capacitors, whose inner nodes return
