@@ -8,6 +8,7 @@ CONFIG     := signoff/alnair.toml
 BAND       ?= 2
 VCTRL      ?= 0.6
 CORNER     ?= tt
+BENCHES    ?=
 TEMP       ?=
 
 COSIM_DIR  := build/cosim
@@ -21,7 +22,7 @@ corner_name = $(strip \
   $(if $(filter ff,$(CORNER)),ff_hot, \
   $(CORNER)))))
 
-.PHONY: all cosim tb wake phase-noise pytest signoff test layout model clean
+.PHONY: all cosim tb wake phase-noise crossings pytest signoff test layout model clean
 
 all: cosim
 
@@ -54,6 +55,11 @@ wake: $(COSIM_LIB)
 phase-noise:
 	mkdir -p runs
 	signoff sim $(CONFIG) phase_noise --corner tt --samples 0 | tee runs/phase_noise.txt
+
+# Each block's shortest bench at the crossings, outside CI; BENCHES narrows
+# the run, e.g. BENCHES="vco_tuning standby"
+crossings: $(COSIM_LIB)
+	$(PYTHON) tools/crossings.py $(addprefix --bench ,$(BENCHES))
 
 # ----------------------------------------------------------------------------
 # Checks
