@@ -21,8 +21,10 @@ Not a sign-off. Schematic of bias, vco; runs in build/x
 def test_rows_keep_figure_limit_and_state():
     rows = crossings.judged("vco_tuning", "fast_cold_high", OUTPUT, 1)
     assert rows == [
-        ("vco_coverage_low", "4.8157 GHz", "at most 5.15", "met on the schematic"),
-        ("vco_coverage_high", "5.3100 GHz", "at least 5.35", "missed on the schematic"),
+        ("vco_coverage_low", "4.8157 GHz", "at most 5.15", "met on the schematic",
+         "ff_hot temp=-40.0 vdd=1.32"),
+        ("vco_coverage_high", "5.3100 GHz", "at least 5.35", "missed on the schematic",
+         "ff_hot temp=-40.0 vdd=1.32"),
     ]
 
 
