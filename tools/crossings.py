@@ -44,10 +44,10 @@ class CrossingError(Exception):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(bench, bench_settings, crossing):
+def run(bench, bench_settings, crossing, jobs):
     """Rows judged by one signoff sim of bench at crossing: (row, worst, limit, state, where)."""
     name, _, config, corner, settings = crossing
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+    command = ["signoff", "sim", config, bench, "-j", str(jobs), "--corner", corner, "--samples", "0",
                "--out", f"build/crossings/{bench}.{name}"]
     for setting in settings + bench_settings:
         command += ["--at", setting]
@@ -151,6 +151,8 @@ def main():
     parser.add_argument("--bench", action="append", choices=[bench[0] for bench in BENCHES],
                         help="run only these benches")
     parser.add_argument("--output", default=OUTPUT)
+    # vco_tuning runs two simulations of its own in each run
+    parser.add_argument("--jobs", type=int, default=1, help="runs of one bench at a time")
     arguments = parser.parse_args()
 
     benches = [bench for bench in BENCHES if not arguments.bench or bench[0] in arguments.bench]
@@ -159,7 +161,7 @@ def main():
     try:
         for bench, _, settings in benches:
             for crossing in CROSSINGS:
-                results[(bench, crossing[0])] = run(bench, settings, crossing)
+                results[(bench, crossing[0])] = run(bench, settings, crossing, arguments.jobs)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
