@@ -48,8 +48,8 @@ XDC2  VBC2  PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull
 * their gates stay below 1.5 V at the fast, cold, high-supply crossing.
 * Both ladders are rppd at near 2 kohm: small rhigh units carried most of
 * the flicker on VBV.
-XMPL  VLT   PD    VDD   VDD   sg13_lv_pmos  w=30u   l=0.5u   ng=6      $ PD opens both ladders; 0.55 kohm, long for leakage
-XRV1  VLT   VBV   VSS         rppd          w=1u    l=12.5u            $ 3.25 kohm, 100 uA at 1.2 V
+XMPL  VLT   PD    VDD   VDD   sg13_lv_pmos  w=30u   l=0.5u   ng=6      $ PD opens both ladders; long for leakage
+XRV1  VLT   VBV   VSS         rppd          w=1u    l=12.5u            $ 3.3 kohm, about 85 uA at tt
 XMVR  VBV   VBV   VCV   VSS   sg13_lv_nmos  w=68u   l=0.3u   ng=34     $ one varactor, source near mid VCTRL
 XRV2  VCV   VSS   VSS         rppd          w=1u    l=17u              $ 4.4 kohm, 0.44 V at tt
 XCV   VBV   VSS               cap_cmim      w=10u   l=10u              $ 0.15 pF
@@ -57,7 +57,7 @@ XDV   VBV   PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull
 
 * Ten equal units give VM at 0.5 VDD. The falling tank drags VM through the
 * band capacitors at wake, so it comes from a ladder rather than a mirror.
-XRL1  VLT   VL1   VSS         rppd          w=0.5u  l=4.23u            $ 2.7 kohm unit, 22 uA at 1.2 V
+XRL1  VLT   VL1   VSS         rppd          w=0.5u  l=4.23u            $ 2.3 kohm unit, about 50 uA at 1.2 V
 XRL2  VL1   VL2   VSS         rppd          w=0.5u  l=4.23u            $ unit
 XRL3  VL2   VL3   VSS         rppd          w=0.5u  l=4.23u            $ unit
 XRL4  VL3   VL4   VSS         rppd          w=0.5u  l=4.23u            $ unit
