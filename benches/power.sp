@@ -6,8 +6,8 @@ Alnair active power at 5.25 GHz, divide by 16
 .include spice/prescaler.spice
 .include spice/alnair.spice
 
-* band 1 reaches 5.25 GHz near 0.35 V at tt in vco_tuning
-.param band=1 vctrl=0.35
+* band 1 reaches 5.25 GHz near 0.25 V at tt in vco_tuning
+.param band=1 vctrl=0.25
 
 * ---- supply and inputs ------------------------------------------------------
 VDD   vdd 0 {vdd}
@@ -33,7 +33,7 @@ CCK   fpre_buf 0 20f
 .save i(vddm) v(xdut.vcop) v(xdut.vcon) v(fpre) v(vdd)
 * default reltol, as in the macro bench, to keep the run short
 .option reltol=1e-3
-.tran 5p 70n
+.tran 5p 80n
 
 .control
 run
@@ -48,7 +48,7 @@ meas tran fpre_first when v(fpre)=$&half rise=2
 meas tran fpre_last  when v(fpre)=$&half rise=7
 let fpre_ratio = (fpre_last - fpre_first) / (t_last - t_first) * 40
 print fpre_ratio
-meas tran i_macro avg i(vddm) from=40n to=70n
+meas tran i_macro avg i(vddm) from=40n to=80n
 let p_active_mw = i_macro * supply * 1000
 print p_active_mw
 .endc
