@@ -103,3 +103,98 @@ A second reading of the plan raised four more cases. Each was taken to the short
 The VCO carries a 75 ohm rppd source resistor, bypassed by 1 pF, and an NMOS footer that PD opens, under its NMOS pair. Neither sets the current, which the NMOS pair still mirrors from VBN. The resistor stops the AC-coupled gate swing from raising the core current to 68 times IREF and the NMOS drain-to-gate voltage to 1.73 V. The footer removes the pair's leakage in standby. Together they drop about 0.15 V, and the NMOS drain-to-source voltage is still 0.33 V at ss_cold against the 150 mV that the plan asks.
 
 Each CML node drives one converter, not four. The four converters are identical, so I and Q are still loaded alike.
+
+4. Review of the Schematic Macro
+================================
+
+The schematic macro was read device by device and its benches were run again in a clean clone. Each finding names its failing case and the fix that followed. The states come from the runs named in each row, all with `signoff sim` on the schematic unless the extraction is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - L1
+     - Divide-by-15 at ss_hot fails at 5.8 GHz, where the select flip-flops step and the pointer does not, and at 6.0 GHz a step is lost.
+     - high
+     - The selector was rebuilt for speed: two gate levels from a converter edge to CK, a second converter driver for the clocks, the step request sampled on CKA by a complementary pair of flip-flops, and the pointer and target register on a buffered CKT (design note on the selector and drawn wiring).
+     - stretch row input_margin (core at 6.2 GHz, MC = 1, ss_hot); met on the schematic with floorplan wire loads: miscount 0 at 6.2 GHz with MC at 0 and 1, and input_range miscount 0 in all six cases
+   * - L2
+     - 5 of 20 quad samples stopped in the transient operating point and the bench cut runs at 3 minutes.
+     - medium
+     - The bench now holds the selector's PD high through the operating point, so every flip-flop starts reset and no converter sits at its trip point (design note on the quad bench start). The time cut is gone.
+     - quadrature_error over 20 samples; met: 20 of 20 complete, mean -0.14 deg, sigma 0.65 deg
+   * - L3
+     - At ff, 1.32 V, -40 C the largest device voltage is 1.577 V and the coverage top 5.379 GHz.
+     - high
+     - VBV comes from a replica of the varactor, and the pair current was cut to 30 times IREF (design note on the varactor bias at the fast, cold crossing).
+     - rows vco_device_voltage_fast_cold and vco_coverage_high_fast_cold; met: 1.445 V and 5.445 GHz. The crossing runs are in the Alnair Crossing Runs
+   * - L4
+     - The phase-noise estimate left out the FM of the varactor control voltage.
+     - medium
+     - phase_noise adds the control-path term from its own .noise and tuning runs and prints each term; the control noise was lowered from 18.7 to 9.9 nV/sqrt(Hz), short of the 5 nV/sqrt(Hz) budget (design note on the varactor control noise).
+     - phase_noise at tt; printed: tank -114.2, control -111.2, sum -109.4 dBc/Hz, an estimate
+   * - L5
+     - Standby misses at 2.80 uA, and two switched-supply attempts broke divide-by-15.
+     - high
+     - Not fixed. The faster selector raised the standby current, and the leakage of each part of the selector is recorded in the design note on selector leakage for the next attempt.
+     - standby at every band code with each block's share; open: 3.83 uA at ff_hot, listed in signoff/pending
+   * - L6
+     - Faults rerun the longest rows.
+     - low
+     - The selector fault is aimed at selection_upset (two short runs at tt), and the high-end band fault at the one-run crossing row.
+     - fault checks in the signoff run
+   * - L7
+     - CI has no room left.
+     - medium
+     - The core bench starts its window at 15 ns, the quad samples no longer stall, and faults are aimed at short rows.
+     - CI time in the README
+   * - L8
+     - make tb printed ratio 62.952 for P = 4, S = 3.
+     - low
+     - The ratio is the output period over the mean VCO period in the same window.
+     - tests/test_macro_post.py; make tb prints 63.00 at ss_hot in the run of commit cc1bb3c
+
+5. Review of the Revised Plan
+=============================
+
+The revised plan was read once more before the core was drawn. The findings and their states follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - V1
+     - With 4 fF on the multiplexer nodes and 5 fF on CK the old selector gave no CK pulse at MC = 1, and its estimates sat below the 0.2 fF/um of neighbours at minimum spacing.
+     - high
+     - The schematic carries wire loads from the selector floorplan at 0.2 fF/um, with the multiplexer beside the converters, and the selector was rebuilt to hold 6.2 GHz with them.
+     - input_margin and input_range as in L1; input_range on the extraction is open until the core is drawn
+   * - V2
+     - A switched selector rail alone cannot reach the standby budget.
+     - high
+     - As L5.
+     - open, as L5
+   * - V3
+     - CI would run past 30 minutes.
+     - medium
+     - Four core mismatch samples, one stretch case at 6.2 GHz, faults on short rows, frequency sweeps outside CI.
+     - CI time in the README
+   * - V4
+     - Once drawn, the selector fault would only repeat the layout fault.
+     - medium
+     - The fault must change the layout script with the schematic, so LVS matches and the extracted core fails.
+     - open until the core is drawn
+   * - V5
+     - A quadratic passes the model row and misstates the tuning gain.
+     - low
+     - The model carries the knee, and a row holds its gain per segment.
+     - not built yet, listed in signoff/pending
