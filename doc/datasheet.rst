@@ -65,7 +65,7 @@ IREF must be within 10 % of its final value no later than 10 ns after PD falls. 
 
 The counters change MC on the rising edge of FPRE. The selector takes MC during the last CK period of each FPRE period, and its step shortens the CK period that follows, so an MC value set after FPRE rising edge n first sets the length of FPRE period n + 1, the one that starts at edge n + 1. This latency of one FPRE period is the counters' MC_LATENCY parameter.
 
-MC must be settled at the phase_sel pin within the window below after FPRE rises. The figures come from the core bench at ss_hot with a 5.6 GHz input, on the schematic.
+MC must be settled at the phase_sel pin within the window below after FPRE rises. The figures come from the core bench at ss_hot with a 5.6 GHz input, on the schematic of the selector that preceded the present one. They have not been measured again on the present selector, which takes MC at the same point, three input periods into the last CK period of each FPRE period, through no more gates.
 
 .. list-table::
    :header-rows: 1
