@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -196,15 +195,10 @@ def parse_values(log, wanted, run):
 
 
 def run_deck(directory, name, text, wanted):
-    with open(os.path.join(directory, name + ".sp"), "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=directory,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(directory, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    try:
+        log = vco_tuning.run_ngspice(directory, name, text)
+    except vco_tuning.BenchError as error:
+        raise BenchError(str(error)) from None
     return parse_values(log, wanted, name)
 
 

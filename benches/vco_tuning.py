@@ -108,12 +108,10 @@ wrdata {wave} i(VDDV) {probes}
 """
 
 
-def run_point(directory, header, netlist, band, vctrl):
-    name = f"vco_b{band}_v{vctrl:.1f}"
-    deck = os.path.join(directory, name + ".sp")
-    wave = name + ".txt"
-    with open(deck, "w") as handle:
-        handle.write(deck_text(header, netlist, band, vctrl, wave))
+def run_ngspice(directory, name, text):
+    """Write NAME.sp, run it in batch and keep its log; returns the log."""
+    with open(os.path.join(directory, name + ".sp"), "w") as handle:
+        handle.write(text)
     result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=directory,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -121,6 +119,13 @@ def run_point(directory, header, netlist, band, vctrl):
         handle.write(log)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    return log
+
+
+def run_point(directory, header, netlist, band, vctrl):
+    name = f"vco_b{band}_v{vctrl:.1f}"
+    wave = name + ".txt"
+    log = run_ngspice(directory, name, deck_text(header, netlist, band, vctrl, wave))
     for line in log.splitlines():
         if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE):
             raise BenchError(f"{name}: {line.strip()}")
