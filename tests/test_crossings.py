@@ -38,3 +38,18 @@ def test_bench_that_printed_no_figures_fails():
 def test_figures_without_rows_fail():
     with pytest.raises(crossings.CrossingError):
         crossings.judged("vco_tuning", "fast_cold_high", OUTPUT.splitlines()[0] + "\n", 0)
+
+
+QUAD = ("quad ss_cold vdd=1.32: dp_amp_mv=652.63, i_amp_mv=919.68, q_amp_mv=919.98, phase_error_deg=-0.14083\n"
+        "Not a sign-off. Schematic of bias, div2_full; runs in build/x\n")
+
+
+def test_quad_with_no_row_prints_its_figures():
+    rows = crossings.judged("quad", "slow_cold_high", QUAD, 0)
+    assert ("phase_error_deg", "-0.14083", "no row", "printed", "ss_cold vdd=1.32") in rows
+    assert len(rows) == 4
+
+
+def test_quad_missing_a_printed_figure_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.judged("quad", "slow_cold_high", QUAD.replace("phase_error_deg", "other"), 0)

@@ -33,6 +33,10 @@ BENCHES = [
     ("macro", "whole macro", []),
 ]
 
+# The quad bench's only row is its mismatch run, which the crossings leave
+# out, so its swing and phase error are printed without a limit.
+PRINTED = {"quad": ["dp_amp_mv", "i_amp_mv", "q_amp_mv", "phase_error_deg"]}
+
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S+) \((at (?:most|least) [^)]+)\) at (.+)$")
 
 
@@ -70,6 +74,14 @@ def judged(bench, name, output, code):
             rows.append((row, f"{worst} {unit}", limit, state, where))
     if not figures:
         raise CrossingError(f"{bench} at {name}: no figures printed (exit {code})")
+    if not rows and bench in PRINTED and code == 0:
+        for line in figures:
+            where, values = line.split(": ", 1)
+            found = dict(item.split("=", 1) for item in values.split(", "))
+            for figure in PRINTED[bench]:
+                if figure not in found:
+                    raise CrossingError(f"{bench} at {name}: {figure} not printed")
+                rows.append((figure, found[figure], "no row", "printed", where[len(bench) + 1:]))
     if not rows:
         raise CrossingError(f"{bench} at {name}: no row judged (exit {code})")
     return rows
