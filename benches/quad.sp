@@ -1,15 +1,17 @@
 Alnair CML divide-by-four quadrature at 5.6 GHz
 * ============================================================================
-* quad.sp   div2_full and div2_quad quadrature and swing
+* quad.sp   quadrature and swing of the dividers in the core
 * ============================================================================
+
+.include spice/prescaler.spice
 
 .param fin=5.6e9 vin_pk=0.4
 
 * ---- supplies ---------------------------------------------------------------
-* Each divider has its own source, so its current is read apart.
+* The dividers share the core's VDDD pin, so their current is read apart from
+* the selector's and the TSPC stages'.
 VDD   vdd      0  {vdd}
-VDDF  vdd_full 0  {vdd}
-VDDQ  vdd_quad 0  {vdd}
+VDDD  vdd_div  0  {vdd}
 
 * ---- bias -------------------------------------------------------------------
 IREF  vdd iref_pin {iref}
@@ -27,32 +29,27 @@ VINN  srcn 0 sin({vdd-0.5} {vin_pk/2} {fin} 0 0 180)
 RINP  srcp ckp 50
 RINN  srcn ckn 50
 
-* ---- dividers ---------------------------------------------------------------
-XFULL ckp ckn vbc1 dp dn vdd_full 0 div2_full
-XQUAD dp dn vbc2 i ib q qb vdd_quad 0 div2_quad
-
-* ---- phase selector load, divide-by-16 held -----------------------------------
-* The selector is held in power-down through the operating point and released
-* at 0.1 ns. With PD low and no clock its TSPC storage nodes float and its
-* converter inputs sit at their trip points, and a quarter of the mismatch
-* draws then found no operating point.
-VPDS  pd_sel 0 pwl(0 {vdd} 100p {vdd} 150p 0)
+* ---- core, divide-by-16 held ------------------------------------------------
+* The selector and the TSPC stages are held in power-down through the
+* operating point and released at 0.1 ns. With PD low and no clock their
+* storage nodes float and the converter inputs sit at their trip points, and
+* a quarter of the mismatch draws then found no operating point.
+VPDS  pd_core 0 pwl(0 {vdd} 100p {vdd} 150p 0)
 VMC   mc 0 0
-VQ1   q1 0 0
-VQ2   q2 0 0
-XSEL  i ib q qb mc q1 q2 pd_sel ck vdd 0 phase_sel
-XWCK  ck 0 cparasitic c=10f
+XCORE ckp ckn mc pd_core vbc1 vbc2 fpre vdd_div vdd vdd 0 prescaler
+XBCK  fpre_buf fpre vdd 0 sg13g2_buf_4
+CCK   fpre_buf 0 20f
 
 * A symmetric netlist has no noise to leave its metastable point, so both
 * dividers start from one valid state.
-.ic v(dp)={vdd} v(dn)={vdd-0.4} v(xfull.sq)={vdd} v(xfull.sqb)={vdd-0.4}
-.ic v(i)={vdd} v(ib)={vdd-0.4} v(q)={vdd} v(qb)={vdd-0.4}
+.ic v(xcore.dp)={vdd} v(xcore.dn)={vdd-0.4} v(xcore.xfull.sq)={vdd} v(xcore.xfull.sqb)={vdd-0.4}
+.ic v(xcore.i)={vdd} v(xcore.ib)={vdd-0.4} v(xcore.q)={vdd} v(xcore.qb)={vdd-0.4}
 
 * fin as a node, read by a measure in the control block
 VFIN  fin_node 0 {fin}
 RFIN  fin_node 0 1k
 
-.save v(dp) v(dn) v(i) v(ib) v(q) v(qb) i(vddf) i(vddq) v(fin_node)
+.save v(xcore.dp) v(xcore.dn) v(xcore.i) v(xcore.ib) v(xcore.q) v(xcore.qb) i(vddd) v(fin_node)
 .tran 4p 14n
 
 .control
@@ -60,9 +57,9 @@ run
 * settled window, after the coupling and bias networks
 let t_from = 6e-9
 let t_to   = 14e-9
-let dpn = v(dp) - v(dn)
-let iib = v(i) - v(ib)
-let qqb = v(q) - v(qb)
+let dpn = v(xcore.dp) - v(xcore.dn)
+let iib = v(xcore.i) - v(xcore.ib)
+let qqb = v(xcore.q) - v(xcore.qb)
 
 * ---- swings and currents ----------------------------------------------------
 meas tran dp_max max dpn from=$&t_from to=$&t_to
@@ -71,14 +68,12 @@ meas tran i_max  max iib from=$&t_from to=$&t_to
 meas tran i_min  min iib from=$&t_from to=$&t_to
 meas tran q_max  max qqb from=$&t_from to=$&t_to
 meas tran q_min  min qqb from=$&t_from to=$&t_to
-meas tran i_full avg i(vddf) from=$&t_from to=$&t_to
-meas tran i_quad avg i(vddq) from=$&t_from to=$&t_to
+meas tran i_div avg i(vddd) from=$&t_from to=$&t_to
 let dp_amp_mv   = (dp_max - dp_min) / 2 * 1000
 let i_amp_mv    = (i_max - i_min) / 2 * 1000
 let q_amp_mv    = (q_max - q_min) / 2 * 1000
-let idd_full_ma = -i_full * 1000
-let idd_quad_ma = -i_quad * 1000
-print dp_amp_mv i_amp_mv q_amp_mv idd_full_ma idd_quad_ma
+let idd_dividers_ma = -i_div * 1000
+print dp_amp_mv i_amp_mv q_amp_mv idd_dividers_ma
 
 * ---- I-to-Q delay -----------------------------------------------------------
 * Every Q crossing is taken after its own I crossing. Each measure is preset to
