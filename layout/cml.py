@@ -5,7 +5,7 @@
 from draw import Block, Canvas, PAD, TRACK, M1_WIDTH, PITCH, row_origin
 
 RAIL     = 0.8     # supply strap height, Metal1 and Metal2
-LEVEL    = 1.0     # pitch of the Metal2 ports between the pairs
+LEVEL    = 1.4     # pitch of the Metal2 ports between the pairs
 PAIR_END = 1.35    # gate contact of a pair row
 LOAD_X   = 2.2     # inner edge of a load resistor body
 HALF     = 3.6     # half width of a latch
