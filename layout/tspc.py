@@ -31,8 +31,9 @@ Y_NMOS_TOP = 4.1
 Y_PMOS_BOT = 7.26
 HEIGHT     = 12.4
 
-BOTTOM = {"X": 1.75, "Z": 1.75, "Q": 1.75, "QB": 1.75, "Y": 1.25}
-MIDDLE = {"X": 4.93, "Y": 4.93, "CK": 5.43, "QB": 5.43, "Z": 5.93, "PD": 6.43, "Q": 6.43}
+# Z floats while CK is low, so its tracks keep a free level from Y and CK.
+BOTTOM = {"X": 2.25, "Z": 2.25, "Q": 2.25, "QB": 2.25, "Y": 1.25}
+MIDDLE = {"X": 4.93, "Y": 4.93, "CK": 5.43, "QB": 5.43, "PD": 5.93, "Q": 5.93, "Z": 6.43}
 TOP    = {"X": 10.61, "Z": 10.61, "Q": 10.61, "QB": 10.61, "Y": 11.11}
 COLUMN = {net: ORIGIN + x for net, x in
           {"X": 0.0, "PD": 0.765, "Z": 2.55, "Y": 3.315, "Q": 4.845, "QB": 5.355}.items()}
