@@ -180,12 +180,14 @@ def min_height(tail_w, tail_ng, pair_w):
     return 1.6 + 2 * (tail_w / tail_ng + pair_w / 2) + 3 * LEVEL + 3.06 + 2.7
 
 
-def draw_divider(layout, name, cap, bias_l, latch_sizes, ports, slave, master, outputs):
+def draw_divider(layout, name, cap, bias_l, latch_sizes, ports, slave, master, outputs,
+                 input_centre=None):
     """Two mirrored latches with capacitor coupling and a resistor bias.
 
     ports names the clock inputs, the bias and the supplies; slave and master
     map each latch port to its net; outputs lists the nets that leave on the
-    right.
+    right. input_centre moves both input islands along the plates, so that
+    the pair feeding them arrives with equal lengths.
     """
     pair_w, tail_w, tail_ng, load_l = latch_sizes
     cap_n = 1.0
@@ -200,10 +202,15 @@ def draw_divider(layout, name, cap, bias_l, latch_sizes, ports, slave, master, o
 
     # ---- coupling capacitors -------------------------------------------------------
     plate_tap = CAP_X + cap + 0.3
+    shift = 0.0
+    if input_centre is not None:
+        shift = input_centre - (cap_n + cap_p + cap) / 2
+        if abs(shift) > cap / 2 - 1.0:
+            raise ValueError("input islands leave the plates of %s" % name)
     for y0, net_in, net_gate in ((cap_n, ports["CKN"], slave["CKT"]),
                                  (cap_p, ports["CKP"], slave["CKH"])):
         c.pcell("cmim", {"w": "%gu" % cap, "l": "%gu" % cap}, CAP_X, y0)
-        y_in = y0 + cap / 2
+        y_in = y0 + cap / 2 + shift
         c.top_via(ISLAND, y_in)
         c.box("topmetal1", ISLAND - 0.82, y_in - 0.82, CAP_X + 1.0, y_in + 0.82)
         c.stack(ISLAND, y_in, 3, 5)
@@ -290,10 +297,10 @@ def draw_div2_full(layout):
         ("DP", "DN"))
 
 
-def draw_div2_quad(layout):
+def draw_div2_quad(layout, input_centre=None):
     return draw_divider(
         layout, "div2_quad", 8.0, 4.0, (3.0, 6.0, 2, 8.0),
         {"CKP": "CKP", "CKN": "CKN", "VBC": "VBC2", "VDD": "VDD", "VSS": "VSS"},
         {"D": "I", "DB": "IB", "Q": "Q", "QB": "QB", "CKT": "CKGN", "CKH": "CKGP"},
         {"D": "QB", "DB": "Q", "Q": "I", "QB": "IB", "CKT": "CKGP", "CKH": "CKGN"},
-        ("I", "IB", "Q", "QB"))
+        ("I", "IB", "Q", "QB"), input_centre)

@@ -39,14 +39,4 @@ XRBN    VBC1   CKGN   VSS           rhigh         w=1u   l=3u            $ match
 XMAS    SQB    SQ     DP     DN     CKGP   CKGN   VDD    VSS    div2_full_latch
 XSLV    DP     DN     SQ     SQB    CKGN   CKGP   VDD    VSS    div2_full_latch
 
-* wire loads
-* About 20 um of minimum metal between mirrored latches, 0.15 fF/um with vias
-XWDP    DP     VSS                  cparasitic    c=3f
-XWDN    DN     VSS                  cparasitic    c=3f
-XWSQ    SQ     VSS                  cparasitic    c=3f
-XWSQB   SQB    VSS                  cparasitic    c=3f
-* About 12 um from each coupling capacitor to both latches' clock gates
-XWCP    CKGP   VSS                  cparasitic    c=2f
-XWCN    CKGN   VSS                  cparasitic    c=2f
-
 .ends div2_full

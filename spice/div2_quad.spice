@@ -37,14 +37,4 @@ XRBN    VBC2   CKGN   VSS           rhigh         w=1u   l=4u            $ match
 XMAS    QB     Q      I      IB     CKGP   CKGN   VDD    VSS    div2_quad_latch
 XSLV    I      IB     Q      QB     CKGN   CKGP   VDD    VSS    div2_quad_latch
 
-* wire loads
-* About 20 um of minimum metal between mirrored latches, 0.15 fF/um with vias
-XWI     I      VSS                  cparasitic    c=3f
-XWIB    IB     VSS                  cparasitic    c=3f
-XWQ     Q      VSS                  cparasitic    c=3f
-XWQB    QB     VSS                  cparasitic    c=3f
-* About 12 um from each coupling capacitor to both latches' clock gates
-XWCP    CKGP   VSS                  cparasitic    c=2f
-XWCN    CKGN   VSS                  cparasitic    c=2f
-
 .ends div2_quad
