@@ -4,7 +4,9 @@
 
 SHELL      := /bin/bash
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 CONFIG     := signoff/alnair.toml
+CORE       := signoff/prescaler.toml
 BAND       ?= 2
 VCTRL      ?= 0.6
 CORNER     ?= tt
@@ -21,7 +23,7 @@ corner_name = $(strip \
   $(if $(filter ff,$(CORNER)),ff_hot, \
   $(CORNER)))))
 
-.PHONY: all cosim tb wake phase-noise pytest signoff test layout model clean
+.PHONY: all cosim tb wake phase-noise pytest signoff test gds layout model clean
 
 all: cosim
 
@@ -69,7 +71,17 @@ test: pytest signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-layout model:
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+gds:
+	$(PYTHON_EXE) layout/prescaler.py
+
+layout: gds
+	signoff run $(CORE) --only drawn
+
+model:
 	@echo "make $@ is not built yet; see signoff/pending"; exit 1
 
 clean:
