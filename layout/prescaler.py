@@ -44,6 +44,9 @@ SLOW_PITCH  = 0.6
 DROP_PAD    = 0.6     # Metal3 to Metal2 turn below the VSS rail
 BASE        = SLOW_TOP + SLOW_PITCH * (len(SLOW_NETS) - 1) + 0.3
 
+# Labelled in the top cell, so the extraction keeps their names for probes
+INNER_NETS = ("DP", "DN", "I", "IB", "Q", "QB", "CK", "Q1", "Q1B", "Q2B")
+
 SUB_CELL_TEXT = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
 
 
@@ -117,13 +120,20 @@ class Router:
     def __init__(self, canvas):
         self.c = canvas
         self.length = {}
+        self.named = set()
 
     def add(self, net, length):
         self.length[net] = self.length.get(net, 0.0) + abs(length)
 
+    def name(self, net, metal, x, y):
+        if net in INNER_NETS and net not in self.named:
+            self.named.add(net)
+            self.c.label(metal, x, y, net)
+
     def h(self, net, metal, x1, x2, y):
         self.c.hwire("metal%d" % metal, x1, x2, y)
         self.add(net, x2 - x1)
+        self.name(net, metal, (x1 + x2) / 2, y)
 
     def v(self, net, metal, x, y1, y2):
         self.c.vwire("metal%d" % metal, x, y1, y2)
