@@ -252,6 +252,7 @@ def draw_divider(layout, name, cap, bias_l, latch_sizes, ports, slave, master, o
     zone_span = max(latch.levels.values()) - min(latch.levels.values())
     master_port = {net: port for port, net in master.items()}
     order = ("CKH", "D", "DB", "Q", "QB", "CKT")
+    inner = []
     for x_col, port in zip(columns, order):
         net = slave[port]
         y_s = level[port]
@@ -265,6 +266,8 @@ def draw_divider(layout, name, cap, bias_l, latch_sizes, ports, slave, master, o
             extra = (zone_span - (high - low)) / 2
             low, high = low - extra, high + extra
         c.vwire("metal3", x_col, low, high)
+        if net not in outputs:
+            inner.append((net, 3, x_col, (low + high) / 2))
         c.via(3, x_col, y_m)
         c.hwire("metal4", x_col, x_m, y_m)
         c.stack(x_m, y_m, 2, 4)
@@ -285,7 +288,7 @@ def draw_divider(layout, name, cap, bias_l, latch_sizes, ports, slave, master, o
     c.label(2, 1.0, RAIL / 2, ports["VSS"])
     c.label(2, 1.0, height - RAIL / 2, ports["VDD"])
 
-    return Block(cell, width, height, c.pins)
+    return Block(cell, width, height, c.pins, inner)
 
 
 def draw_div2_full(layout):

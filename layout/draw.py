@@ -155,13 +155,14 @@ class Canvas:
 
 
 class Block:
-    """A drawn sub-cell with its size and pin labels."""
+    """A drawn sub-cell with its size, pin labels and points on inner nets."""
 
-    def __init__(self, cell, width, height, pins):
+    def __init__(self, cell, width, height, pins, inner=()):
         self.cell = cell
         self.width = width
         self.height = height
         self.pins = pins
+        self.inner = list(inner)
 
 
 class Device:

@@ -237,6 +237,14 @@ def draw_core(layout, blocks):
     route.h("FPRE", 2, x_out, right, y_out)
     c.label(2, right - 0.2, y_out, "FPRE")
 
+    # ---- inner nets of the dividers ----------------------------------------------
+    # The dividers are symmetric, so LVS cannot tell SQ from SQB by itself and
+    # the extraction would leave them unnamed for the bench's initial state.
+    for key, instance in (("full", "xfull"), ("quad", "xquad")):
+        block = placed[key]
+        for net, metal, x, y in block.block.inner:
+            c.label(metal, block.x + x, block.y + y, "%s_%s" % (instance, net.lower()))
+
     # ---- inputs --------------------------------------------------------------------
     for net, port in (("INP", "CKP"), ("INN", "CKN")):
         c.label(3, *full.pin(port), net)
