@@ -237,12 +237,12 @@ def draw_core(layout, blocks):
     route.h("FPRE", 2, x_out, right, y_out)
     c.label(2, right - 0.2, y_out, "FPRE")
 
-    # ---- inner nets of the dividers ----------------------------------------------
+    # ---- inner nets of the blocks ---------------------------------------------------
     # The dividers are symmetric, so LVS cannot tell SQ from SQB by itself and
     # the extraction would leave them unnamed for the bench's initial state.
-    for key, instance in (("full", "xfull"), ("quad", "xquad")):
+    for key, instance in (("full", "xfull"), ("quad", "xquad"), ("sel", "xsel")):
         block = placed[key]
-        for net, metal, x, y in block.block.inner:
+        for net, metal, x, y in getattr(block.block, "inner", ()):
             c.label(metal, block.x + x, block.y + y, "%s_%s" % (instance, net.lower()))
 
     # ---- inputs --------------------------------------------------------------------
