@@ -411,6 +411,14 @@ class Row:
 # Track wiring
 # ----------------------------------------------------------------------------
 
+class TracksShort(Exception):
+    """Track counts a row needs, keyed by (row, zone)."""
+
+    def __init__(self, needs):
+        super().__init__(", ".join("row %d %s needs %d" % (r, z, n) for (r, z), n in sorted(needs.items())))
+        self.needs = needs
+
+
 class Router:
     """One Metal2 track segment per net and zone, one Metal3 column per net."""
 
@@ -514,16 +522,21 @@ class Router:
                         m = (x1 + x2) / 2
                         x1, x2 = m - 0.26, m + 0.26
                     segs.append((x1, x2, net))
-                ends = [-1e9] * len(row.tracks[zone])
+                ends = []
                 for x1, x2, net in sorted(segs):
                     for t, end in enumerate(ends):
                         if x1 > end + 0.25:
                             ends[t] = x2
-                            assigned[(net, r, zone)] = (row.tracks[zone][t], x1, x2)
                             break
                     else:
-                        raise RuntimeError("row %d zone %s is full at %s" % (r, zone, net))
-                spans[(r, zone)] = segs
+                        t = len(ends)
+                        ends.append(x2)
+                    if t < len(row.tracks[zone]):
+                        assigned[(net, r, zone)] = (row.tracks[zone][t], x1, x2)
+                spans[(r, zone)] = len(ends)
+        short = {(r, z): n for (r, z), n in spans.items() if n > len(self.rows[r].tracks[z])}
+        if short:
+            raise TracksShort(short)
 
         # ---- drawing ---------------------------------------------------------------
         single = {}
