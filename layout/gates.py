@@ -12,7 +12,8 @@ COLUMN     = 0.52    # Metal3 column pitch
 RAIL       = 0.8
 POLY_REACH = 0.33    # gate contact centre beyond the Activ edge
 RES_SLOTS  = 5       # strip positions held by one rhigh
-RES_LENGTH = 4.0
+TAP_INSET  = 1.5     # ntap from the row's well edge
+TAP_SPACING = 13.0   # between ntaps along a row
 
 
 # ----------------------------------------------------------------------------
@@ -299,9 +300,14 @@ class Row:
         self.pins = []
         self.gate_x = {}
         self.cursor = 0
-        self.origin = x0 + 0.6
+        self.origin = x0 + TAP_INSET + 1.7
         self.has_pmos = False
+        self.taps = []
+        last_tap = x0 + TAP_INSET
         for gate in gates:
+            if self.strip_x(self.cursor) - last_tap > TAP_SPACING:
+                self.add("TAP")
+                last_tap = self.taps[-1]
             self.add(gate)
         self.width_used = self.strip_x(self.cursor)
 
@@ -311,6 +317,10 @@ class Row:
     def add(self, gate):
         c = self.c
         start = self.cursor
+        if gate == "TAP":
+            self.taps.append(self.strip_x(start + 1.5) - 0.5)
+            self.cursor = start + 5
+            return
         if gate.elements and gate.elements[0].kind == "rhigh":
             self.resistor(gate.elements[0], start)
             self.cursor = start + RES_SLOTS + 1
@@ -385,7 +395,7 @@ class Row:
         self.pins.append(Pin(low, xc, "bot", "res", y_body - 0.28))
         self.pins.append(Pin(high, xc, "lo", "res", y_body + element.length + 0.28))
 
-    def draw_frame(self, vss_from, vdd_to, ntap_every=12.0, metal2=(False, False)):
+    def draw_frame(self, vss_from, vdd_to, metal2=(False, False)):
         """Rails, ties and NWell; the rails run from vss_from and to vdd_to."""
         c = self.c
         c.box("metal1", vss_from, self.y0, self.x1, self.y0 + RAIL)
@@ -398,13 +408,12 @@ class Row:
                 while x < max(vdd_to, self.x1) - 0.3:
                     c.square("via1", x, y + RAIL / 2, 0.19)
                     x += 0.6
+        # The taps keep 1.5 um inside the well edge, and the row keeps them
+        # clear of the PMOS strips, so their Metal1 leaves no notch.
         if self.has_pmos:
-            c.box("nwell", self.x0, self.y_pbot - 0.45, self.x1, self.top + 0.2)
-            x = self.x0 + 0.5
-            while x < self.x1 - 1.4:
-                c.ntap(x, self.y_vdd + 0.15, 1.0)
-                x += ntap_every
-            c.ntap(self.x1 - 1.5, self.y_vdd + 0.15, 1.0)
+            c.box("nwell", self.x0, self.y_pbot - 0.45, self.x1, self.top + 0.35)
+            for x in [self.x0 + TAP_INSET, self.x1 - TAP_INSET - 1.0] + self.taps:
+                c.ntap(x, self.y_vdd - 0.1, 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -582,7 +591,11 @@ class Router:
             if high - low < 0.3:
                 c.vwire("metal1", pin.x, low - 0.2, high + 0.2, width)
         else:
+            # A bare contact pad is under Metal1's minimum area; it grows away
+            # from the diffusion, toward the middle of the row.
             if high - low < 0.2:
-                mid = (low + high) / 2
-                low, high = mid - 0.1, mid + 0.1
+                if pin.zone == "hi":
+                    low = high - 0.2
+                else:
+                    high = low + 0.2
             c.box("metal1", pin.x - width / 2, low - PAD / 2, pin.x + width / 2, high + PAD / 2)

@@ -17,7 +17,7 @@ INPUTS   = {"I": 10.43, "IB": 11.83, "Q": 9.03, "QB": 7.63}
 OUTPUTS  = {"CK": 5.43, "Q1B": 3.43, "Q2B": 4.43}
 SPINE    = 1.6       # left edge of the VSS spine
 ROW_X    = SPINE + 1.3
-ROW_GAP  = 0.6
+ROW_GAP  = 0.8
 CAP_Y    = 14.0      # lower edge of the input capacitors
 CAP_SIDE = 5.0
 TAP_Y    = 13.0      # capacitor plate taps, clear of the input tracks
@@ -27,7 +27,8 @@ CONVERTER  = ["XRB", "XI1", "XG2", "XO1", "XO2", "XO3"]
 
 # (gates, tracks bottom/lo/hi/top, NMOS height, PMOS height)
 ROWS = [
-    ([cv + "." + g for cv in CONVERTERS for g in CONVERTER]
+    ([cv + "." + g for cv in CONVERTERS[:2] for g in CONVERTER] +
+     [cv + "." + g for cv in CONVERTERS[2:] for g in CONVERTER]
      + ["XMX0", "XMX1", "XMX2", "XMX3", "XMXO"],
      (5, 4, 4, 4), 4.9, 3.6),
     (["XPDB", "XSWT", "XRPT", "XRNT", "XPDT",
@@ -69,12 +70,13 @@ def draw_attempt(layout, name, tracks):
     rows = []
     y = 0.0
     for (names, _, nmos_h, pmos_h), counts in zip(ROWS, tracks):
-        row = Row(c, [gates[n] for n in names], ROW_X, y, None, counts, nmos_h, pmos_h)
+        row = Row(c, [gates.get(n, n) for n in names], ROW_X, y, None, counts, nmos_h, pmos_h)
         placed.update(names)
+        placed.discard("TAP")
         rows.append(row)
         y = row.top + ROW_GAP
     height = rows[-1].top
-    row_end = max(row.width_used for row in rows) + 0.6
+    row_end = max(row.width_used for row in rows) + 3.2
     spine_right = row_end + 0.5
     width = spine_right + 0.8 + 2.0
     for row in rows:
@@ -116,7 +118,7 @@ def draw_attempt(layout, name, tracks):
         c.stack(x, y, 3, 5)
         c.top_via(x, y)
         c.box("topmetal1", x - 0.82, y, x + 0.82, y_ct + 0.5)
-    router.special("VTRIP", TAP_Y, x_ct + 0.5, x_ct + bias.width - 0.5, vtrip)
+    router.special("VTRIP", TAP_Y, x_ct + 1.0, x_ct + bias.width - 1.0, vtrip)
     y_rail = rows[1].y0 + RAIL / 2
     x_vss = x_ct + bias.width / 2
     c.stack(x_vss, y_rail, 1, 5)
