@@ -27,19 +27,19 @@ CONVERTER  = ["XRB", "XI1", "XG2", "XO1", "XO2", "XO3"]
 
 # (gates, tracks bottom/lo/hi/top, NMOS height, PMOS height)
 ROWS = [
-    ([cv + "." + g for cv in CONVERTERS[:2] for g in CONVERTER] +
-     [cv + "." + g for cv in CONVERTERS[2:] for g in CONVERTER]
-     + ["XMX0", "XMX1", "XMX2", "XMX3", "XMXO"],
+    ([cv + "." + g for cv in CONVERTERS[:2] for g in CONVERTER]
+     + ["XMX0", "XMX1", "XMX2", "XMX3", "XMXO"]
+     + [cv + "." + g for cv in CONVERTERS[2:] for g in CONVERTER],
      (5, 4, 4, 4), 4.9, 3.6),
-    (["XPDB", "XSWT", "XRPT", "XRNT", "XPDT",
-      "XTC01", "XTC23", "XTCK", "XTB1", "XTB2", "XAC01", "XAC23", "XACK",
-      "XFS0", "XFS1", "XFS2", "XFS3"],
+    (["XTC01", "XAC01", "XTCK", "XTB1", "XTB2", "XFS0", "XFS1", "XFS2", "XFS3",
+      "XACK", "XTC23", "XAC23"],
      (5, 4, 4, 5), 3.0, 3.6),
-    (["XADV", "XADI", "XFAD", "XFAN", "XFST", "XSTB", "XADN", "XADE", "XAPN", "XAPE",
-      "XNX1", "XNX0", "XFG1", "XFG0", "XG1", "XG0"],
+    (["XDC0", "XDI0", "XDC1", "XDI1", "XTN0", "XTN1", "XFT0", "XFT1", "XFT2", "XFT3",
+      "XTN2", "XTN3", "XDC2", "XDI2", "XDC3", "XDI3"],
      (5, 4, 4, 5), 3.0, 3.6),
-    (["XDC0", "XDC1", "XDC2", "XDC3", "XDI0", "XDI1", "XDI2", "XDI3",
-      "XTN0", "XTN1", "XTN2", "XTN3", "XFT0", "XFT1", "XFT2", "XFT3"],
+    (["XG1", "XG0", "XFG1", "XFG0", "XNX1", "XNX0", "XADN", "XADE", "XAPN", "XAPE",
+      "XSTB", "XFST", "XFAD", "XFAN", "XADI", "XADV",
+      "XPDB", "XSWT", "XRPT", "XRNT", "XPDT"],
      (5, 4, 4, 5), 3.0, 3.6),
 ]
 
@@ -120,10 +120,10 @@ def draw_attempt(layout, name, tracks):
         c.box("topmetal1", x - 0.82, y, x + 0.82, y_ct + 0.5)
     router.special("VTRIP", TAP_Y, x_ct + 1.0, x_ct + bias.width - 1.0, vtrip)
     y_rail = rows[1].y0 + RAIL / 2
-    x_vss = x_ct + bias.width / 2
+    x_vss = x_ct + bias.width + 0.3
     c.stack(x_vss, y_rail, 1, 5)
     c.box("metal5", x_vss - 0.31, y_ct + bias.length, x_vss + 0.31, y_rail + 0.31)
-    router.obstacles.append((x_vss - 0.3, x_vss + 0.3, y_rail - 0.3, y_rail + 0.3))
+    router.obstacles.append((x_vss - 0.4, x_vss + 0.4, y_rail - 0.3, y_rail + 0.3))
 
     # ---- ports -----------------------------------------------------------------
     x_port = width - 0.8
