@@ -20,7 +20,8 @@ ROW_X    = SPINE + 1.3
 ROW_GAP  = 0.8
 CAP_Y    = 14.0      # lower edge of the input capacitors
 CAP_SIDE = 5.0
-TAP_Y    = 13.0      # capacitor plate taps, clear of the input tracks
+TAP_Y    = 13.3      # capacitor plate taps, clear of the input tracks
+BIAS_Y   = 13.0      # replica capacitor tap
 
 CONVERTERS = ["XCVI", "XCVIB", "XCVQ", "XCVQB"]
 CONVERTER  = ["XRB", "XI1", "XG2", "XO1", "XO2", "XO3"]
@@ -107,6 +108,12 @@ def draw_attempt(layout, name, tracks):
             c.box("metal5", x - 0.31, y - 0.31, x + 0.31, CAP_Y - 0.3)
         router.special(net_g, TAP_Y, x0 + 0.5, x0 + CAP_SIDE - 0.5, tap)
 
+    # Grounded Metal4 on both sides of each input line gives the four the same neighbours.
+    for k in range(len(INPUTS) + 1):
+        y_shield = min(INPUTS.values()) - 0.7 + 1.4 * k
+        c.hwire("metal4", SPINE, x_island_end, y_shield)
+        c.stack(SPINE + 0.4, y_shield, 1, 4)
+
     # ---- replica capacitor -----------------------------------------------------
     bias = gates["XCT"].elements[0]
     placed.add("XCT")
@@ -118,7 +125,7 @@ def draw_attempt(layout, name, tracks):
         c.stack(x, y, 3, 5)
         c.top_via(x, y)
         c.box("topmetal1", x - 0.82, y, x + 0.82, y_ct + 0.5)
-    router.special("VTRIP", TAP_Y, x_ct + 1.0, x_ct + bias.width - 1.0, vtrip)
+    router.special("VTRIP", BIAS_Y, x_ct + 1.0, x_ct + bias.width - 1.0, vtrip)
     y_rail = rows[1].y0 + RAIL / 2
     x_vss = x_ct + bias.width + 0.3
     c.stack(x_vss, y_rail, 1, 5)
