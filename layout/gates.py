@@ -5,7 +5,7 @@
 import math
 import re
 
-from draw import PAD, PITCH, STRIP, M1_WIDTH, TRACK, snap
+from draw import PAD, PITCH, STRIP, M1_WIDTH, snap
 
 LEVEL      = 0.5     # Metal2 track pitch
 COLUMN     = 0.52    # Metal3 column pitch
@@ -464,7 +464,7 @@ class Router:
             for pin in row.pins:
                 groups.setdefault(pin.net, {}).setdefault((r, pin.zone), []).append(pin)
         nets = sorted(set(groups) | set(self.specials))
-        spans = {}
+        counts = {}
         column_of = {}
 
         # ---- columns ---------------------------------------------------------------
@@ -542,8 +542,8 @@ class Router:
                         ends.append(x2)
                     if t < len(row.tracks[zone]):
                         assigned[(net, r, zone)] = (row.tracks[zone][t], x1, x2)
-                spans[(r, zone)] = len(ends)
-        short = {(r, z): n for (r, z), n in spans.items() if n > len(self.rows[r].tracks[z])}
+                counts[(r, zone)] = len(ends)
+        short = {(r, z): n for (r, z), n in counts.items() if n > len(self.rows[r].tracks[z])}
         if short:
             raise TracksShort(short)
 

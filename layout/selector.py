@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import draw                              # noqa: E402
-from draw import Block, Canvas, PAD      # noqa: E402
+from draw import Block, Canvas           # noqa: E402
 from gates import Row, Router, RAIL, TracksShort, read_netlist, flatten   # noqa: E402
 
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "phase_sel.spice")
