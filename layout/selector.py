@@ -31,17 +31,17 @@ ROWS = [
     ([cv + "." + g for cv in CONVERTERS[:2] for g in CONVERTER]
      + ["XMX0", "XMX1", "XMX2", "XMX3", "XMXO"]
      + [cv + "." + g for cv in CONVERTERS[2:] for g in CONVERTER],
-     (5, 8, 4, 4), 4.9, 3.6),
+     (5, 8, 1, 4), 4.9, 3.6),
     (["XTC01", "XAC01", "XTCK", "XTB1", "XTB2", "XFS0", "XFS1", "XFS2", "XFS3",
       "XACK", "XTC23", "XAC23"],
-     (5, 8, 5, 5), 3.0, 3.6),
+     (4, 8, 5, 4), 3.0, 3.6),
     (["XDC0", "XDI0", "XDC1", "XDI1", "XTN0", "XTN1", "XFT0", "XFT1", "XFT2", "XFT3",
       "XTN2", "XTN3", "XDC2", "XDI2", "XDC3", "XDI3"],
-     (5, 11, 8, 5), 3.0, 3.6),
+     (4, 11, 8, 2), 3.0, 3.6),
     (["XG1", "XG0", "XFG1", "XFG0", "XNX1", "XNX0", "XADN", "XADE", "XAPN", "XAPE",
       "XSTB", "XFST", "XFAD", "XFAN", "XADI", "XADV",
       "XPDB", "XSWT", "XRPT", "XRNT", "XPDT"],
-     (5, 8, 5, 5), 3.0, 3.6),
+     (5, 8, 5, 4), 3.0, 3.6),
 ]
 
 
