@@ -277,7 +277,7 @@ class Row:
     the gate contacts, "top" over the PMOS.
     """
 
-    def __init__(self, canvas, gates, x0, y0, x1, tracks, nmos_h, pmos_h, rails=(True, True)):
+    def __init__(self, canvas, gates, x0, y0, x1, tracks, nmos_h, pmos_h):
         self.c = canvas
         self.x0 = x0
         self.x1 = x1

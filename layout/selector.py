@@ -51,7 +51,7 @@ ZONES = ("bot", "lo", "hi", "top")
 def draw_phase_sel(layout, name="phase_sel"):
     """Draws the cell, growing a row's track zones until every net fits."""
     tracks = [list(spec[1]) for spec in ROWS]
-    for attempt in range(6):
+    for _ in range(6):
         try:
             return draw_attempt(layout, name, tracks)
         except TracksShort as short:
