@@ -70,8 +70,9 @@ crossings: $(COSIM_LIB)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM_LIB)
+signoff: $(COSIM_LIB) gds
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 test: pytest signoff
 	@echo "---- signoff/pending ----"
@@ -81,8 +82,15 @@ test: pytest signoff
 # Layout
 # ----------------------------------------------------------------------------
 
+# The block schematics keep the wire loads of the core floorplan for the
+# schematic runs of the macro. The drawn core is matched and extracted against
+# copies without them, written here next to the GDS.
+CORE_SPICE := prescaler div2_full div2_quad phase_sel tspc_div2
+
 gds:
 	$(PYTHON_EXE) layout/prescaler.py
+	mkdir -p build/lvs
+	for block in $(CORE_SPICE); do grep -v cparasitic spice/$$block.spice > build/lvs/$$block.spice; done
 
 layout: gds
 	signoff run $(CORE) --only drawn

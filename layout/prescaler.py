@@ -14,10 +14,7 @@ import tspc   # noqa: E402
 
 from draw import PAD, TRACK    # noqa: E402
 
-try:
-    import selector           # noqa: E402
-except ImportError:
-    selector = None
+import selector  # noqa: E402
 
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
@@ -51,32 +48,6 @@ SUB_CELL_TEXT = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
 
 
 # ----------------------------------------------------------------------------
-# Selector stand-in
-# ----------------------------------------------------------------------------
-
-def draw_selector_stand_in(layout):
-    """Rails and pin stubs where phase_sel will go, for a look at the wiring."""
-    width, height = 30.0, 16.0
-    cell = layout.create_cell("phase_sel")
-    c = draw.Canvas(layout, cell)
-    for metal in ("metal1", "metal2"):
-        c.box(metal, 0, 0, width, RAIL)
-        c.box(metal, 0, height - RAIL, width, height)
-    for net, y in (("I", 10.43), ("IB", 11.83), ("Q", 9.03), ("QB", 7.63)):
-        c.hwire("metal2", 0, 1.0, y)
-        c.label(2, 0.2, y, net)
-    for net, y in (("CK", 5.43), ("Q1B", 7.43), ("Q2B", 8.43)):
-        c.hwire("metal2", width - 1.0, width, y)
-        c.label(2, width - 0.2, y, net)
-    for net, x in (("PD", 12.0), ("MC", 16.0)):
-        c.vwire("metal3", x, 0.1, 1.2)
-        c.label(3, x, 0.3, net)
-    c.label(2, 1.0, RAIL / 2, "VSS")
-    c.label(2, 1.0, height - RAIL / 2, "VDD")
-    return draw.Block(cell, width, height, c.pins)
-
-
-# ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
 
@@ -84,10 +55,7 @@ def draw_blocks(layout):
     full = cml.draw_div2_full(layout)
     outputs = {text: y for text, metal, x, y in full.pins}
     quad = cml.draw_div2_quad(layout, (outputs["DP"] + outputs["DN"]) / 2)
-    if selector is not None:
-        phase_sel = selector.draw_phase_sel(layout)
-    else:
-        phase_sel = draw_selector_stand_in(layout)
+    phase_sel = selector.draw_phase_sel(layout)
     return {
         "div2_full": full,
         "div2_quad": quad,
@@ -325,8 +293,6 @@ def main():
     layout = draw.new_layout()
     blocks = draw_blocks(layout)
     top, lengths = draw_core(layout, blocks)
-    if selector is None:
-        print("layout/selector.py is missing: phase_sel is a stand-in with no devices")
 
     # each block alone, for its own checks
     for name, block in blocks.items():
