@@ -302,7 +302,7 @@ def draw_div2_full(layout):
 
 def draw_div2_quad(layout, input_centre=None):
     return draw_divider(
-        layout, "div2_quad", 8.0, 4.0, (3.0, 6.0, 2, 8.0),
+        layout, "div2_quad", 8.0, 4.0, (3.0, 6.0, 2, 10.0),
         {"CKP": "CKP", "CKN": "CKN", "VBC": "VBC2", "VDD": "VDD", "VSS": "VSS"},
         {"D": "I", "DB": "IB", "Q": "Q", "QB": "QB", "CKT": "CKGN", "CKH": "CKGP"},
         {"D": "QB", "DB": "Q", "Q": "I", "QB": "IB", "CKT": "CKGP", "CKH": "CKGN"},

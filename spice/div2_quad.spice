@@ -6,8 +6,8 @@
 .subckt div2_quad_latch D DB Q QB CKT CKH VDD VSS
 
 * loads
-XRP     VDD    Q      VSS           rppd          w=1u   l=8u            $ 2.1 kohm, I/Q near 0.5 V at ss_hot
-XRN     VDD    QB     VSS           rppd          w=1u   l=8u            $ matches XRP
+XRP     VDD    Q      VSS           rppd          w=1u   l=10u           $ 2.6 kohm, loop gain above one with bcs rppd at ss, 125 C
+XRN     VDD    QB     VSS           rppd          w=1u   l=10u           $ matches XRP
 
 * track pair
 XMTP    QB     D      TAILT  VSS    sg13_lv_nmos  w=3u   l=0.13u  ng=2   $ gm at the low overdrive of a 300 mV clock
