@@ -87,7 +87,7 @@ A second reading of the plan raised four more cases. Each was taken to the short
    * - C2
      - The core was to be drawn as four separate leaves, so the wires between them were never checked or extracted.
      - The layout script must place and route the four leaves as one prescaler cell, and the input-range row must run on that cell's extraction.
-     - Not built yet; listed in signoff/pending
+     - The core is drawn as one cell and passes DRC, LVS and its row at tt in signoff/prescaler.toml; input_range still runs on the schematic, because the drawn selector is not at speed (drawn_core_whole in signoff/pending)
    * - C3
      - An inversion-mode varactor would need VBV above the supply at ss_cold to centre its transition at 0.6 V.
      - The varactor stays an inversion-mode NMOS, because the kit's PMOS in accumulation switches near VGB = 0.85 V. Its gate bias VBV is 0.8 VDD from a resistor ladder, which the bias reaches at 1.08 V and -40 C, and the varactor and band steps were resized.
@@ -177,7 +177,7 @@ The revised plan was read once more before the core was drawn. The findings and 
      - With 4 fF on the multiplexer nodes and 5 fF on CK the old selector gave no CK pulse at MC = 1, and its estimates sat below the 0.2 fF/um of neighbours at minimum spacing.
      - high
      - The schematic carries wire loads from the selector floorplan at 0.2 fF/um, with the multiplexer beside the converters, and the selector was rebuilt to hold 6.2 GHz with them.
-     - input_margin and input_range as in L1; input_range on the extraction is open until the core is drawn
+     - input_margin and input_range as in L1, met on the schematic. The drawn selector misses the budget 2 to 8 times on its fast nets (1181 fF against 219 fF), and its extraction gives no CK pulse at ss_hot and 5.6 GHz; open, listed as drawn_core_whole in signoff/pending
    * - V2
      - A switched selector rail alone cannot reach the standby budget.
      - high
@@ -191,8 +191,8 @@ The revised plan was read once more before the core was drawn. The findings and 
    * - V4
      - Once drawn, the selector fault would only repeat the layout fault.
      - medium
-     - The fault must change the layout script with the schematic, so LVS matches and the extracted core fails.
-     - open until the core is drawn
+     - The layout script draws the selector from the instances and nets of its schematic, so the fault's patch of the schematic changes the drawn selector too.
+     - with the fault's patch applied to a copy, make gds and the drawn checks of signoff/prescaler.toml still give DRC and LVS passes (scratch run on the tree of this table's commit); the fault itself runs on the schematic, because the macro's benches still do (see drawn_core_whole in signoff/pending)
    * - V5
      - A quadratic passes the model row and misstates the tuning gain.
      - low
