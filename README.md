@@ -46,10 +46,14 @@ The whole macro at one corner, with the counters in d_cosim through Verilator (P
 
     make tb BAND=2 VCTRL=0.6 CORNER=ss
 
-The test command, which CI runs, builds the counter model, runs the pytest tests and then `signoff run signoff/alnair.toml` whole, and prints signoff/pending:
+The test command, which CI runs, builds the counter model and the core's GDS, runs the pytest tests and then `signoff run` whole on signoff/alnair.toml (the macro) and signoff/prescaler.toml (the drawn core), and prints signoff/pending:
 
     make test
 
-`make wake CORNER=ff TEMP=125` reports the time from PD release to the first correct divided period, and `make phase-noise` records the phase-noise estimate without gating anything. `make layout` and `make model` are not built yet.
+The drawn core comes from one KLayout Python script, layout/prescaler.py, which places the kit's PCells for each block and wires the blocks into the cell prescaler. `make gds` writes build/gds/prescaler.gds and the picture doc/images/prescaler_layout.png is a copy of the build/prescaler.png that it writes. `make layout` then runs DRC, LVS and extraction:
 
-The kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator and Python 3 with pytest are required. The Alnair Datasheet and the Alnair Design Review Findings, with the state of each finding, are in doc/, beside one short note for each design failure met so far.
+    make layout
+
+`make wake CORNER=ff TEMP=125` reports the time from PD release to the first correct divided period, and `make phase-noise` records the phase-noise estimate without gating anything. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst. `make model` is not built yet.
+
+The kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator, KLayout's Python module and Python 3 with pytest are required. The Alnair Datasheet and the Alnair Design Review Findings, with the state of each finding, are in doc/, beside one short note for each design failure met so far.
