@@ -146,7 +146,7 @@ The schematic macro was read device by device and its benches were run again in 
    * - L6
      - Faults rerun the longest rows.
      - low
-     - The selector fault is aimed at selection_upset (two short runs at tt), and the high-end band fault at the one-run crossing row.
+     - The selector fault is aimed at selection_upset (two short runs at tt). The band faults stay on the coverage rows, because at the fast, cold crossing the faulted bands still cover 5.20 to 5.45 GHz and the one-run crossing row does not fail.
      - fault checks in the signoff run
    * - L7
      - CI has no room left.
