@@ -2,6 +2,7 @@
 # gates.py   logic rows and track wiring from kit PCells
 # ============================================================================
 
+from dataclasses import dataclass
 import math
 import re
 
@@ -65,26 +66,26 @@ def read_netlist(path):
     return subckts
 
 
+@dataclass
 class Mos:
-    def __init__(self, name, kind, drain, gate, source, width, ng):
-        self.name = name
-        self.kind = kind
-        self.drain = drain
-        self.gate = gate
-        self.source = source
-        self.width = width
-        self.ng = ng
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    ng: int
 
 
+@dataclass
 class Element:
     """A resistor or capacitor, with its terminals in PCell order."""
 
-    def __init__(self, name, kind, nets, width, length):
-        self.name = name
-        self.kind = kind
-        self.nets = nets
-        self.width = width
-        self.length = length
+    name: str
+    kind: str
+    nets: list
+    width: float
+    length: float
 
 
 class Gate:
@@ -261,13 +262,13 @@ def layout_chain(chain):
 # Rows
 # ----------------------------------------------------------------------------
 
+@dataclass
 class Pin:
-    def __init__(self, net, x, zone, kind, y_from):
-        self.net = net
-        self.x = x
-        self.zone = zone
-        self.kind = kind
-        self.y_from = y_from
+    net: str
+    x: float
+    zone: str
+    kind: str
+    y_from: float
 
 
 class Row:

@@ -1,6 +1,6 @@
 # Alnair
 
-Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C, and sleeps below 2 uA with PD high.
+Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Its standby current with PD high is specified below 2 uA, which the present design does not meet yet (section 2).
 
 ## 1. Block Diagram
 
@@ -19,24 +19,30 @@ The prescaler divides the VCO by 4 in two CML stages, selects one of four 25 %-d
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/alnair.toml` of commit d3343ad in a clean clone, on 2026-12-23. Every figure is from the schematic with estimated wire loads. No block is drawn or extracted yet, so no row is signed off on an extracted layout.
+The figures below come from the `signoff run` of signoff/alnair.toml and signoff/prescaler.toml in CI, in a clean clone of commit ebd8011 on 2026-12-23. The macro's rows are judged on the schematic, with the wire loads of the core floorplan at 0.2 fF/um. The core is drawn and passes DRC and LVS, and its extraction divides by 15 at tt, but the drawn selector is not yet at speed, so no row of the macro is signed off on the extraction (drawn_core_whole in signoff/pending).
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
-| Input range, 4.5 to 5.6 GHz, 15 and 16 | miscount 0 at ss_hot | 0 in all six cases (ss_hot) | met on the schematic; extraction not built |
-| Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.146 % (ss_hot) | met at every corner |
-| Wake-up to the first correct period | 200 ns | 78.1 ns (ss_cold) | met at every corner |
-| VCO coverage, low end | 5.15 GHz or below | 4.975 GHz (ss_hot) | met at every corner |
-| VCO coverage, high end | 5.35 GHz or above | 5.588 GHz (ff_hot) | met at every corner |
-| VCO amplitude | 400 mV differential peak | 872 mV (ss_hot) | met at every corner |
-| Standby, every band code | 2 uA | 2.80 uA (ff_hot) | not met, in signoff/pending |
-| Active power, divide-by-16 at 5.27 GHz | 12 mW | 6.54 mW (tt) | met |
+| Input range, 4.5 to 5.6 GHz, 15 and 16 | miscount 0 at ss_hot | 0 in all six cases (ss_hot) | met on the schematic; on the extraction the core gives no CK pulse at ss_hot (signoff sim of the core bench on signoff/prescaler.toml), listed in signoff/pending |
+| Input margin at 6.2 GHz, MC = 1 (stretch) | miscount 0 at ss_hot | 0 (ss_hot) | met on the schematic |
+| Core under mismatch, 5.6 GHz, MC = 1 (project row) | miscount 0 in 4 samples | 0 in all four (ss_hot) | met on the schematic |
+| Division by 15 at 5.25 GHz on the drawn core (project row, prescaler.toml) | miscount 0 | 0 (tt) | met on the extraction |
+| Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.063 % (ss_hot) | met at every corner |
+| Wake-up to the first correct period | 200 ns | 74.8 ns (ss_cold) | met at every corner |
+| VCO coverage, low end | 5.15 GHz or below | 5.011 GHz (ss_hot) | met at every corner |
+| VCO coverage, high end | 5.35 GHz or above | 5.647 GHz (ff_hot); 5.445 GHz at ff, 1.32 V, -40 C | met at every corner and at that crossing |
+| VCO amplitude | 400 mV differential peak | 869 mV (ss_hot) | met at every corner |
+| VCO device voltage (project row, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.390 V (ss_cold); 1.445 V at ff, 1.32 V, -40 C | met at every corner and at that crossing |
+| Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | not met, in signoff/pending |
+| Active power, divide-by-16 at 5.22 GHz | 12 mW | 7.27 mW (tt) | met |
 | Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | met |
-| Quadrature phase error, 3 sigma (stretch) | 3 deg | mean -0.18 deg, sigma 0.65 deg over 16 of 20 samples (tt) | printed; 4 samples failed their operating point in that run |
-| Phase noise at 1 MHz, Leeson estimate from .noise (stretch) | -102 dBc/Hz | -113.8 dBc/Hz (tt) | printed, an estimate |
+| Quadrature phase error, 3 sigma (stretch) | 3 deg | -1.81 to 1.70 deg over 20 of 20 samples (tt) | met |
+| Phase noise at 1 MHz, Leeson and control-path estimate from .noise (stretch) | -102 dBc/Hz | -109.4 dBc/Hz (tt), tank -114.2 and control path -111.2 | printed, an estimate |
 | Model agreement, counter bench, reset, slack, routing | | | not built, in signoff/pending |
 
-At ss_hot and 5.6 GHz with MC = 1 the core bench shows a step margin of 228 ps and a least CK high time of 219 ps. The macro draws 5.4 mA at tt in the power bench, of which the VCO core takes about 2.2 mA.
+At ss_hot and 5.6 GHz with MC = 1 the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 280 ps, and at 6.2 GHz 76 ps and 230 ps. Under mismatch the least step margin is 87 ps. The drawn core is 191.8 by 86.6 um, 16617 um2, and its selector takes 99.8 by 83.5 um of that.
+
+CI took 18 minutes and 104 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in the run of commit ebd8011. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
 
 ## 3. Use
 
