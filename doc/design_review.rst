@@ -132,7 +132,7 @@ The schematic macro was read device by device and its benches were run again in 
      - At ff, 1.32 V, -40 C the largest device voltage is 1.577 V and the coverage top 5.379 GHz.
      - high
      - VBV comes from a replica of the varactor, and the pair current was cut to 30 times IREF (design note on the varactor bias at the fast, cold crossing).
-     - rows vco_device_voltage_fast_cold and vco_coverage_high_fast_cold; met: 1.445 V and 5.445 GHz. The crossing runs are in the Alnair Crossing Runs
+     - rows vco_device_voltage_fast_cold and vco_coverage_high_fast_cold; met: 1.445 V and 5.445 GHz. The Alnair Crossing Runs (make crossings at commit 1532cc0) show no device above 1.6 V at any crossing, but 1.559 V against the 1.5 V budget at ss, 1.32 V, -40 C and a coverage low end of 5.18 GHz with slow devices and fast passives, both listed in signoff/pending; div2_quad stopped at that passive crossing and was mended (design note on the quadrature divider with fast passives)
    * - L4
      - The phase-noise estimate left out the FM of the varactor control voltage.
      - medium

@@ -42,6 +42,8 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 
 At ss_hot and 5.6 GHz with MC = 1 the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 280 ps, and at 6.2 GHz 76 ps and 230 ps. Under mismatch the least step margin is 87 ps. The drawn core is 191.8 by 86.6 um, 16617 um2, and its selector takes 99.8 by 83.5 um of that.
 
+The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them, and the three misses (VCO coverage with slow devices and fast passives, the 1.5 V device budget at ss, 1.32 V, -40 C, and standby) are listed in signoff/pending.
+
 CI took 18 minutes and 104 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in the run of commit ebd8011. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
 
 ## 3. Use
