@@ -194,8 +194,8 @@ XACK  ACA   ACB   CKA   VDD   VSS   phase_sel_nand2  wn=3u  wp=4u     $ two flip
 * low there.
 XADV  Q1B   Q2B   MC    ADVN  VDD   VSS   phase_sel_nand3  wn=1.6u  wp=0.8u   $ a flip-flop D and an inverter
 XADI  ADVN  ADV   VDD   VSS   phase_sel_inv  wn=1u  wp=2u        $ one flip-flop D
-XFAD  ADV   CKA   PDB   ADVQ  VDD   VSS   phase_sel_dffr  wd=1.2u  wz=2u  wqp=3u  wqn=1u
-XFAN  ADVN  CKA   PD    ADVQN VDD   VSS   phase_sel_dffs  wz=2u  wqp=2u  wqn=3u
+XFAD  ADV   CKA   PDB   ADVQ  VDD   VSS   phase_sel_dffr  wd=1.2u  wz=2u  wqp=3u  wqn=1u   $ takes a rising D, drives a NAND2 pair fast
+XFAN  ADVN  CKA   PD    ADVQN VDD   VSS   phase_sel_dffs  wz=2u  wqp=2u  wqn=3u   $ pulls two NOR2 inputs down fast
 XFST  ADVEP CKT   PDB   STEPQ VDD   VSS   phase_sel_dffr
 XSTB  STEPQ STEPB VDD   VSS   phase_sel_inv  wn=0.6u  wp=1.2u    $ one NAND2 input
 XADN  ADVQ  STEPB ADVB  VDD   VSS   phase_sel_nand2  wn=3u  wp=3u     $ four OAI22 inputs and wire, 25 fF
@@ -211,8 +211,8 @@ XAPE  ADVQN STEPQ ADVEP VDD   VSS   phase_sel_nor2   wn=1u  wp=4u     $ two AOI2
 * Every two-bit code is a phase, so the pointer has no illegal state.
 XNX1  ADVEP G0B   ADVBP G1    G1N   VDD   VSS   phase_sel_aoi22  wn=2u    wp=3u     $ falling D in time for its flip-flop
 XNX0  ADVEP G1    ADVBP G0    G0N   VDD   VSS   phase_sel_aoi22  wn=2u    wp=3u     $ falling D in time for its flip-flop
-XFG1  G1N   CKT   PD    G1B   VDD   VSS   phase_sel_dffs  wd=3u
-XFG0  G0N   CKT   PD    G0B   VDD   VSS   phase_sel_dffs  wd=3u
+XFG1  G1N   CKT   PD    G1B   VDD   VSS   phase_sel_dffs  wd=3u   $ falling D in time for CKT
+XFG0  G0N   CKT   PD    G0B   VDD   VSS   phase_sel_dffs  wd=3u   $ falling D in time for CKT
 XG1   G1B   G1    VDD   VSS   phase_sel_inv  wn=1.2u  wp=2.4u   $ two NAND2 inputs and an AOI22 input
 XG0   G0B   G0    VDD   VSS   phase_sel_inv  wn=1.2u  wp=2.4u   $ two NAND2 inputs and an AOI22 input
 
@@ -236,18 +236,18 @@ XTN0  ADVB  DB1   ADVE  DB0   TN0   VDD   VSS   phase_sel_oai22  wn=2u  wp=2.5u 
 XTN1  ADVB  DB2   ADVE  DB1   TN1   VDD   VSS   phase_sel_oai22  wn=2u  wp=2.5u   $ one flip-flop D
 XTN2  ADVB  DB3   ADVE  DB2   TN2   VDD   VSS   phase_sel_oai22  wn=2u  wp=2.5u   $ one flip-flop D
 XTN3  ADVB  DB0   ADVE  DB3   TN3   VDD   VSS   phase_sel_oai22  wn=2u  wp=2.5u   $ one flip-flop D
-XFT0  TN0   CKT   PD    T0    VDD   VSS   phase_sel_dffs  wd=3u  wz=2u
-XFT1  TN1   CKT   PDB   T1    VDD   VSS   phase_sel_dffr  wd=3u  wz=2u
-XFT2  TN2   CKT   PDB   T2    VDD   VSS   phase_sel_dffr  wd=3u  wz=2u
-XFT3  TN3   CKT   PDB   T3    VDD   VSS   phase_sel_dffr  wd=3u  wz=2u
+XFT0  TN0   CKT   PD    T0    VDD   VSS   phase_sel_dffs  wd=3u  wz=2u   $ falling D in time for CKT, T settles ahead of its select clock
+XFT1  TN1   CKT   PDB   T1    VDD   VSS   phase_sel_dffr  wd=3u  wz=2u   $ falling D in time for CKT, T settles ahead of its select clock
+XFT2  TN2   CKT   PDB   T2    VDD   VSS   phase_sel_dffr  wd=3u  wz=2u   $ falling D in time for CKT, T settles ahead of its select clock
+XFT3  TN3   CKT   PDB   T3    VDD   VSS   phase_sel_dffr  wd=3u  wz=2u   $ falling D in time for CKT, T settles ahead of its select clock
 
 * ---- select flip-flops -----------------------------------------------------
 * Select k is taken two input periods before phase k starts, from the
 * converter output that rises then, and drives the multiplexer directly.
-XFS0  T0    CIBS  PD    S0    VDD   VSS   phase_sel_dffs  wd=1.2u
-XFS1  T1    CQBS  PDB   S1    VDD   VSS   phase_sel_dffr  wd=1.2u
-XFS2  T2    CIS   PDB   S2    VDD   VSS   phase_sel_dffr  wd=1.2u
-XFS3  T3    CQS   PDB   S3    VDD   VSS   phase_sel_dffr  wd=1.2u
+XFS0  T0    CIBS  PD    S0    VDD   VSS   phase_sel_dffs  wd=1.2u   $ light load on the target bit
+XFS1  T1    CQBS  PDB   S1    VDD   VSS   phase_sel_dffr  wd=1.2u   $ light load on the target bit
+XFS2  T2    CIS   PDB   S2    VDD   VSS   phase_sel_dffr  wd=1.2u   $ light load on the target bit
+XFS3  T3    CQS   PDB   S3    VDD   VSS   phase_sel_dffr  wd=1.2u   $ light load on the target bit
 
 * ---- floorplan wire loads ---------------------------------------------------
 * Track length with drops at 0.2 fF/um, from the selector floorplan in the
