@@ -104,10 +104,12 @@ The VCO carries a 75 ohm rppd source resistor, bypassed by 1 pF, and an NMOS foo
 
 Each CML node drives one converter, not four. The four converters are identical, so I and Q are still loaded alike.
 
+Since the run of commit d3343ad that sections 1 and 2 quote, VBV comes from a diode-connected replica of one varactor rather than 0.8 VDD from the ladder, and the VCO pair carries 30 times IREF rather than 36 (design note on the varactor bias at the fast, cold crossing). The rows of sections 1 and 2 that quote the older figures describe that earlier circuit.
+
 4. Review of the Schematic Macro
 ================================
 
-The schematic macro was read device by device and its benches were run again in a clean clone. Each finding names its failing case and the fix that followed. The states come from the runs named in each row, all with `signoff sim` on the schematic unless the extraction is named.
+The schematic macro was read device by device and its benches were run again in a clean clone. Each finding names its failing case and the fix that followed. The states come from the CI run of commit 488a578 in a clean clone, on the schematic with the floorplan wire loads, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +129,7 @@ The schematic macro was read device by device and its benches were run again in 
      - 5 of 20 quad samples stopped in the transient operating point and the bench cut runs at 3 minutes.
      - medium
      - The bench now holds the selector's PD high through the operating point, so every flip-flop starts reset and no converter sits at its trip point (design note on the quad bench start). The time cut is gone.
-     - quadrature_error over 20 samples; met: 20 of 20 complete, mean -0.14 deg, sigma 0.65 deg
+     - quadrature_error over 20 samples; met: 20 of 20 complete, 3 sigma from -1.81 to 1.70 deg
    * - L3
      - At ff, 1.32 V, -40 C the largest device voltage is 1.577 V and the coverage top 5.379 GHz.
      - high
@@ -137,7 +139,7 @@ The schematic macro was read device by device and its benches were run again in 
      - The phase-noise estimate left out the FM of the varactor control voltage.
      - medium
      - phase_noise adds the control-path term from its own .noise and tuning runs and prints each term; the control noise was lowered from 18.7 to 9.9 nV/sqrt(Hz), short of the 5 nV/sqrt(Hz) budget (design note on the varactor control noise).
-     - phase_noise at tt; printed: tank -114.2, control -111.2, sum -109.4 dBc/Hz, an estimate
+     - phase_noise at tt; printed: tank -114.2, control -111.2, sum -109.4 dBc/Hz, an estimate. The 18.7 nV/sqrt(Hz) is the scratch .noise run of the review
    * - L5
      - Standby misses at 2.80 uA, and two switched-supply attempts broke divide-by-15.
      - high

@@ -10,7 +10,8 @@ The selector was rebuilt around these paths.
 - XFAD and XFAN sample the step request and its inverse on CKA, three input periods after the selected phase, so ADVB and ADVE are each one gate from a flip-flop.
 - The pointer and the target register share CKT, two input periods after the selected phase, behind a two-inverter buffer that moves it about 70 ps later. That moves slack from the target setup to the select flip-flops' setup.
 - The pointer and the target register take separate copies of ADVB and ADVE.
+- The step request takes Q2B from the second TSPC stage's inverted output. Taken from FPRE through an inverter and two gates, Q2B changed after Q1B had risen again at 6.2 GHz and put a glitch on the step request.
 
 A stacked NAND4 brought back the fault of the earlier note on multiplexer symmetry: the phase on the bottom input charged three internal nodes and reached CK 32 ps late. Its NMOS stack is now split into two halves in opposite order.
 
-The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, on the tree of the commit that adds this note) now gives miscount 0 at 4.5, 5.05, 5.6 and 6.2 GHz with MC at 0 and 1. At 5.6 GHz with MC = 1 the least step margin is 121 ps and the least CK high time 280 ps. At 6.2 GHz they are 76 ps and 230 ps. The wider selector raised the standby current at ff_hot from 2.80 to 3.83 uA (standby bench, BAND 0).
+The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, commit e87865b) now gives miscount 0 at 4.5, 5.05, 5.6 and 6.2 GHz with MC at 0 and 1. At 5.6 GHz with MC = 1 the least step margin is 121 ps and the least CK high time 280 ps. At 6.2 GHz they are 76 ps and 230 ps. The wider selector raised the standby current at ff_hot from 2.80 to 3.83 uA (standby bench, BAND 0).

@@ -19,7 +19,7 @@ The prescaler divides the VCO by 4 in two CML stages, selects one of four 25 %-d
 
 ## 2. Results
 
-The figures below come from the `signoff run` of signoff/alnair.toml and signoff/prescaler.toml in CI, in a clean clone of commit ebd8011 on 2026-12-23. The macro's rows are judged on the schematic, with the wire loads of the core floorplan at 0.2 fF/um. The core is drawn and passes DRC and LVS, and its extraction divides by 15 at tt, but the drawn selector is not yet at speed, so no row of the macro is signed off on the extraction (drawn_core_whole in signoff/pending).
+The figures below come from the `signoff run` of signoff/alnair.toml and signoff/prescaler.toml in CI, in a clean clone of commit 488a578 on 2026-12-23. The macro's rows are judged on the schematic, with the wire loads of the core floorplan at 0.2 fF/um. The core is drawn and passes DRC and LVS, and its extraction divides by 15 at tt, but the drawn selector is not yet at speed, so no row of the macro is signed off on the extraction (drawn_core_whole in signoff/pending).
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
@@ -40,11 +40,11 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | Phase noise at 1 MHz, Leeson and control-path estimate from .noise (stretch) | -102 dBc/Hz | -109.4 dBc/Hz (tt), tank -114.2 and control path -111.2 | printed, an estimate |
 | Model agreement, counter bench, reset, slack, routing | | | not built, in signoff/pending |
 
-At ss_hot and 5.6 GHz with MC = 1 the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 280 ps, and at 6.2 GHz 76 ps and 230 ps. Under mismatch the least step margin is 87 ps. The drawn core is 191.8 by 86.6 um, 16617 um2, and its selector takes 99.8 by 83.5 um of that.
+In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 84 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
 
 The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them, and the three misses (VCO coverage with slow devices and fast passives, the 1.5 V device budget at ss, 1.32 V, -40 C, and standby) are listed in signoff/pending.
 
-CI took 18 minutes and 104 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in the run of commit ebd8011. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
+CI took 16 minutes and 95 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in that run of commit 488a578. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
 
 ## 3. Use
 
