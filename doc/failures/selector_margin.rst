@@ -14,4 +14,4 @@ The selector was rebuilt around these paths.
 
 A stacked NAND4 brought back the fault of the earlier note on multiplexer symmetry: the phase on the bottom input charged three internal nodes and reached CK 32 ps late. Its NMOS stack is now split into two halves in opposite order.
 
-The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, commit e87865b) now gives miscount 0 at 4.5, 5.05, 5.6 and 6.2 GHz with MC at 0 and 1. At 5.6 GHz with MC = 1 the least step margin is 121 ps and the least CK high time 280 ps. At 6.2 GHz they are 76 ps and 230 ps. The wider selector raised the standby current at ff_hot from 2.80 to 3.83 uA (standby bench, BAND 0).
+The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, commit e87865b) now gives miscount 0 at 4.5, 5.05, 5.6 and 6.2 GHz with MC at 0 and 1. At 5.6 GHz with MC = 1 the least step margin is 121 ps and the least CK high time 280 ps. At 6.2 GHz they are 76 ps and 230 ps. The wider selector raised the standby current at ff_hot from 2.80 to 3.83 uA (standby bench, BAND 0, commit 0436a87).
