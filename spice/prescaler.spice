@@ -9,7 +9,8 @@
 * joined at the macro, so the standby bench reads each share apart.
 XFULL   INP  INN  VBC1 DP   DN   VDDD VSS                          div2_full
 XQUAD   DP   DN   VBC2 I    IB   Q    QB   VDDD VSS                div2_quad
-XSEL    I    IB   Q    QB   MC   Q1B  Q2B  PD   CK   VDDS VSS      phase_sel
+XSW     PD   CK   PDR  VDDS VSW  VSS                               sel_switch
+XSEL    I    IB   Q    QB   MC   Q1B  Q2B  PDR  CK   VSW  VSS      phase_sel
 XTSPC1  CK   PD   Q1   Q1B  VDDT VSS                               tspc_div2
 XTSPC2  Q1   PD   FPRE Q2B  VDDT VSS                               tspc_div2
 
