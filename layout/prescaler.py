@@ -15,6 +15,7 @@ import tspc   # noqa: E402
 from draw import PAD, TRACK    # noqa: E402
 
 import selector  # noqa: E402
+import switch    # noqa: E402
 
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
@@ -293,6 +294,10 @@ def main():
     layout = draw.new_layout()
     blocks = draw_blocks(layout)
     top, lengths = draw_core(layout, blocks)
+
+    # The switch is drawn beside the core but not placed in it yet.
+    selector_height = blocks["phase_sel"].height
+    blocks["sel_switch"] = switch.draw_sel_switch(layout, max(selector_height, switch.min_height()))
 
     # each block alone, for its own checks
     for name, block in blocks.items():
