@@ -1,13 +1,46 @@
 Selector Leakage in Standby
 ===========================
 
-The first whole-macro standby run gave 2.80 uA at ff_hot at every band code, against 2 uA. A split-supply scratch run at ff_hot with PD high put 1.84 uA in phase_sel, 0.31 uA in div2_full, 0.19 uA in div2_quad and 0.21 uA in the TSPC stages. The bias and the VCO drew about 0.25 uA between them. The selector's logic holds a few hundred micrometres of sg13_lv width with every node at a rail, and at ff_hot each micrometre leaks several nanoamperes.
+The selector runs from VSW, a rail switched by PD through sel_switch: a 400 um sg13_lv PMOS header with L = 0.35 um, 2 pF of NMOS decoupling on VSW, a driver for the header gate HG, and a release chain that holds the selector in reset (PDR high) until about 1 ns after VSW is up. At ff_hot the standby bench gives 1.69 uA for the macro at every band code, 0.74 uA of it in the selector and its switch, against 2 uA (signoff sim of the standby bench on branch standby, commit 15a363c with the switch of that commit). Before the switch the selector drew 2.87 uA and the macro 3.83 uA.
 
-Two attempts put the selector's logic on a supply switched by PD. A PMOS header fed a separate logic rail, and an RC extension of PD kept the flip-flops in reset for about 5 ns while that rail came up.
+Three attempts were made, and the third meets the row.
 
-1. A 60 um header with 0.6 pF of decoupling cut the selector to 0.82 uA, which puts the macro near 1.77 uA. The core bench at ss_hot then divided by 20 in place of 15 at 5.6 GHz with MC = 1 (miscount 10). The other five input-range cases still passed.
-2. A 160 um header with 1.2 pF gave the same miscount, so supply droop is not the cause. Its own leakage raised the selector to 1.30 uA, which puts the macro near 2.25 uA.
+1. A 60 um header with 0.6 pF of decoupling cut the old selector to 0.82 uA. The core bench at ss_hot then divided by 20 in place of 15 at 5.6 GHz with MC = 1 (miscount 10).
+2. A 160 um header with 1.2 pF gave the same miscount. Its own leakage raised the selector to 1.30 uA.
+3. The present switch, on the selector rebuilt for floorplan wire loads. Every input-range case holds at ss_hot, with a least step margin of 103 ps at 5.6 GHz against 121 ps on VDD. The stretch case at 6.2 GHz is lost (miscount 6).
 
-The header was taken out, and the selector is back to the version that meets input_range. The standby row stays open in signoff/pending. The next attempt will switch only the slow pointer and target logic, which leaves the converters, the select flip-flops and the multiplexer on VDD.
+Cause of the first two failures
+-------------------------------
 
-The selector was then rebuilt for speed under floorplan wire loads (see the note on the selector and drawn wiring), and its standby share at ff_hot rose to 2.87 uA (standby bench, BAND 0, commit 0436a87), 3.83 uA for the macro. A scratch operating point of phase_sel alone at ff_hot with PD high, on the same commit, splits its leakage roughly as follows, counting each leakage path once: converters 0.74 uA, target register 0.67 uA, pointer clocks 0.55 uA, step request 0.55 uA, pointer 0.34 uA, multiplexer 0.30 uA, select flip-flops 0.25 uA, decode 0.20 uA and the VTRIP replica 0.15 uA. The sg13_lv PMOS leaks 15 nA per micrometre there and the NMOS 7 nA, and a longer PMOS leaks less (5 nA per micrometre at 0.18 um) while a longer NMOS leaks more. A header wide enough for the selector's switching current at ss_hot would leak more than the whole budget, so the next attempt has to cut the off width held at a rail in standby, with PD steering the wide drivers into their stacked state. No third attempt has been made yet.
+The header drop was the cause, although a wider header did not help. The scratch runs of the third attempt show how steeply the selector's top frequency falls with its supply at ss_hot. Each run was the core bench at 6.2 GHz, MC = 1, with the switch inside phase_sel.
+
+.. list-table:: Selector supply against the 6.2 GHz case at ss_hot
+   :header-rows: 1
+
+   * - Header
+     - Mean VSW drop
+     - Miscount
+   * - none
+     - 0 mV
+     - 0
+   * - 1000 um, L = 0.35 um
+     - 14 mV
+     - 0
+   * - 400 um, L = 0.35 um, 2 pF
+     - 34 mV
+     - 6
+   * - 300 um, L = 0.35 um, 2 pF
+     - 44 mV
+     - 10
+
+With 14 mV of drop the setup of S2 against its phase fell from 77 ps to 16 ps, so the selector at 6.2 GHz stood within a few percent of its top frequency. The critical transfer is from the target register to the select flip-flops, whose D changes within about 30 ps of their clock. The old selector failed at 5.8 GHz even on VDD, so 5.6 GHz was as close to its limit, and the 27 mV of the 160 um header was enough. A 1000 um header without the replica switch in series with the VTRIP replica also failed at 6.2 GHz, so the converter slicing level matters as well. The replica must run from the same rail as the converters, and keep its series switch.
+
+The header trade
+----------------
+
+Per micrometre at L = 0.35 um, the header passes 4.2 uA at 30 mV at ss_hot and leaks 1.95 nA at ff_hot. L = 0.25 um and 0.5 um are within 10 % of that product, and L = 0.13 um is three times worse. The selector draws 1.7 mA at 6.2 GHz at ss_hot (0.84 mA in the converters and 0.40 mA in the pointer clocks), so a drop under 15 mV would need about 800 um and 1.6 uA of leakage. The 400 um header leaves the macro 0.3 uA under the row and moves the selector's top frequency at ss_hot from about 6.3 GHz to between 5.75 and 5.9 GHz (core bench, miscount 0 at 5.75 GHz for both moduli, 4 at 5.9 GHz).
+
+Nodes in standby
+----------------
+
+With PD high HG is high, the header is off and every node of phase_sel floats with VSW, which settles near 0.7 V at ss_hot. The only net of phase_sel that reaches a gate outside it is CK, which the clamp in sel_switch holds low for the TSPC stages. PDR, HG and the driver nodes are driven from VDD. The selector's inputs (the phases, MC, Q1B, Q2B and PDR) are driven from outside, and VTRIP is held at VSS.
