@@ -110,7 +110,8 @@ def gate_bars(c, y1, y2, sides=(-1, 1)):
 
 def floorplan():
     """Heights from the bottom edge up; what is left over lies above the header."""
-    y = {"decap": RAIL + 0.5}
+    y = {"rail_pull": RAIL + 0.4}
+    y["decap"] = RAIL + 1.9
     y["tie"] = y["decap"] + DECAP[2] * pitch(DECAP[1]) + 0.3 + 0.6
     y["vss_top"] = y["tie"] + 0.65
     y["ntop"] = y["vss_top"] + 0.3 + N_TALL
@@ -140,6 +141,20 @@ def draw_sel_switch(layout, height=HEIGHT, name="sel_switch"):
         c.box(metal, 0, 0, WIDTH, RAIL)
     via_row(c, 0.3, WIDTH - 0.3, RAIL / 2)
     c.ptap(0.3, WIDTH - 0.3, 0.15, 0.65)
+
+    # ---- VSW pull-down ---------------------------------------------------------
+    # Its gate sits under the PD column, so the column drops straight onto it.
+    x_pd = strip_x(INVERTERS["PDI"][0], 0.13, 0)
+    y_pull = y["rail_pull"]
+    pull = c.mos("nmos", 0.3, 1, x_pd - draw.GATE, y_pull)
+    x_vsw, x_vss = pull.strip(0), pull.strip(1)
+    y_pull_pad = y_pull + 0.75
+    c.box("poly", x_pd - 0.065, y_pull + 0.3, x_pd + 0.065, y_pull_pad)
+    c.poly_contact(x_pd, y_pull_pad)
+    c.stack(x_pd, y_pull_pad, 1, 3)
+    c.box("metal1", x_pd - PAD / 2, y_pull_pad - 0.2, x_pd + PAD / 2, y_pull_pad + 0.2)
+    c.box("metal1", SIDE_RAIL - 0.1, y_pull + 0.05, x_vsw + 0.08, y_pull + 0.25)
+    c.vwire("metal1", x_vss, RAIL - 0.2, y_pull + 0.25, 0.16)
 
     # ---- decoupling capacitors ------------------------------------------------
     width, length, ng = DECAP

@@ -13,7 +13,7 @@ XGIN  PDI   PD    VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u  $ half the PMOS
 XGP   HG    PDI   VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u  $ header off within 1 ns of PD high
 XGN   HG    PDI   VSS   VSS   sg13_lv_nmos  w=6u     l=0.13u  $ 1.8 pF of header gate in about 1 ns, limits the inrush
 XHDR  VSW   HG    VDD   VDD   sg13_lv_pmos  w=400u   l=0.35u  ng=40  $ 34 mV at 1.7 mA at ss_hot, 0.8 uA off at ff_hot
-XPDW  VSW   HG    VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u  $ holds VSW at VSS in standby, so no selector node floats
+XPDW  VSW   PD    VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u  $ holds VSW at VSS in standby, so no selector node floats
 XDC1  VSS   VSW   VSS   VSS   sg13_lv_nmos  w=10u    l=4u     $ 0.5 pF, no leakage with VSW down
 XDC2  VSS   VSW   VSS   VSS   sg13_lv_nmos  w=10u    l=4u     $ 0.5 pF
 XDC3  VSS   VSW   VSS   VSS   sg13_lv_nmos  w=10u    l=4u     $ 0.5 pF
