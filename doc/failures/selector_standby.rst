@@ -1,7 +1,7 @@
 Selector Leakage in Standby
 ===========================
 
-The selector runs from VSW, a rail switched by PD through sel_switch: a 400 um sg13_lv PMOS header with L = 0.35 um, 2 pF of NMOS decoupling on VSW, a driver for the header gate HG, and a release chain that holds the selector in reset (PDR high) until about 1 ns after VSW is up. At ff_hot the standby bench gives 1.69 uA for the macro at every band code, 0.74 uA of it in the selector and its switch, against 2 uA (signoff sim of the standby bench on branch standby, commit 15a363c with the switch of that commit). Before the switch the selector drew 2.87 uA and the macro 3.83 uA.
+The selector runs from VSW, a rail switched by PD through sel_switch: a 400 um sg13_lv PMOS header with L = 0.35 um, 2 pF of NMOS decoupling on VSW, a driver for the header gate HG, a small NMOS that holds VSW at VSS while PD is high, and a release chain that holds the selector in reset (PDR high) until about 1 ns after VSW is up. At ff_hot the standby bench gives 1.70 uA for the macro at every band code, 0.74 uA of it in the selector and its switch, against 2 uA (signoff sim of the standby bench at commit 3715cd2). Before the switch the selector drew 2.87 uA and the macro 3.83 uA.
 
 Three attempts were made, and the third meets the row.
 
@@ -43,4 +43,4 @@ Per micrometre at L = 0.35 um, the header passes 4.2 uA at 30 mV at ss_hot and l
 Nodes in standby
 ----------------
 
-With PD high HG is high, the header is off and every node of phase_sel floats with VSW, which settles near 0.7 V at ss_hot. The only net of phase_sel that reaches a gate outside it is CK, which the clamp in sel_switch holds low for the TSPC stages. PDR, HG and the driver nodes are driven from VDD. The selector's inputs (the phases, MC, Q1B, Q2B and PDR) are driven from outside, and VTRIP is held at VSS.
+With PD high the header is off and VSW is held at VSS, so every node of phase_sel sits near VSS through its own off devices. Without the pull-down VSW settled near 0.7 V at ss_hot, and at ss_cold with a 1.32 V supply the standby bench's operating point failed for two of the four band codes. The only net of phase_sel that reaches a gate outside it is CK, which the clamp in sel_switch holds low for the TSPC stages. PDR, HG and the driver nodes are driven from VDD. The selector's inputs (the phases, MC, Q1B, Q2B and PDR) are driven from outside, and VTRIP is held at VSS.
