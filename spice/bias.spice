@@ -41,17 +41,18 @@ XMC2  VBC2  VBC2  VSS   VSS   sg13_lv_nmos  w=0.6u  l=0.13u            $ about 2
 XDC2  VBC2  PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
 
 * ---- Varactor bias and band-driver mid rail --------------------------------
-* VBV is one varactor, diode-connected, between two rppd, so it sits about a
-* varactor threshold above 0.55 of the ladder and follows the varactors over
-* process and temperature, rising with VDD at half the former rate. The
-* varactors then pass their threshold near mid VCTRL at every corner, and
-* their gates stay below 1.5 V at the fast, cold, high-supply crossing.
-* Both ladders are rppd at near 2 kohm: small rhigh units carried most of
-* the flicker on VBV.
+* VBV is a replica of the varactors, diode-connected, in a ladder from the
+* PD-switched rail, so it sits a varactor threshold above VCV. Hot and slow,
+* the lowest band needs VCV high; cold at 1.32 V, the varactor gates (VBV
+* plus the tank swing) must stay below 1.5 V. The rsil foot and the rhigh
+* head raise the ladder ratio by about 30 % from -40 to 125 C, and the rppd
+* part of the head evens out the passive corners. Every unit is large, since
+* small rhigh units carried most of the flicker on VBV.
 XMPL  VLT   PD    VDD   VDD   sg13_lv_pmos  w=30u   l=0.5u   ng=6      $ PD opens both ladders; long for leakage
-XRV1  VLT   VBV   VSS         rppd          w=1u    l=12.5u            $ 3.3 kohm, about 85 uA at tt
-XMVR  VBV   VBV   VCV   VSS   sg13_lv_nmos  w=68u   l=0.3u   ng=34     $ one varactor, source near mid VCTRL
-XRV2  VCV   VSS   VSS         rppd          w=1u    l=17u              $ 4.4 kohm, 0.44 V at tt
+XRV1  VLT   VLA   VSS         rhigh         w=8u    l=3.9u             $ 0.69 kohm, the falling part of the head
+XRV3  VLA   VBV   VSS         rppd          w=2u    l=7.5u             $ 1.0 kohm, balances rhigh against rsil over corners
+XMVR  VBV   VBV   VCV   VSS   sg13_lv_nmos  w=244.8u l=0.5u  ng=144    $ six varactors, so the current density is near theirs
+XRV2  VCV   VSS   VSS         rsil          w=0.5u  l=162u             $ 2.2 kohm, 0.45 V and 0.2 mA at tt
 XCV   VBV   VSS               cap_cmim      w=10u   l=10u              $ 0.15 pF
 XDV   VBV   PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
 

@@ -31,13 +31,20 @@ XFT   NT    PDB   VSS   VSS   sg13_lv_nmos  w=48u   l=0.13u  ng=24     $ about 1
 
 * ---- Varactors -------------------------------------------------------------
 * Inversion-mode NMOS with the gate on the coupled node at VBV and source and
-* drain on VCTRL, so the capacitance falls as VCTRL rises.
+* drain on VCTRL, so the capacitance falls as VCTRL rises. The gate peaks at
+* VBV plus the tank swing, the largest device voltage of the VCO.
 XCV1  VGP   VCOP              cap_cmim      w=25.3u l=25.3u            $ 0.96 pF, 3.8 x the largest varactor C
 XCV2  VGN   VCON              cap_cmim      w=25.3u l=25.3u            $ matches XCV1
-XRV1  VGP   VBV   VSS         rppd          w=0.5u  l=9.6u             $ 5 kohm, 6 nV/sqrt(Hz) on the gates, 5 % of the tank loss
-XRV2  VGN   VBV   VSS         rppd          w=0.5u  l=9.6u             $ matches XRV1
-XMV1  VCTRL VGP   VCTRL VSS   sg13_lv_nmos  w=68u   l=0.3u   ng=34     $ 250 fF in inversion, 4.2 % or more per band
-XMV2  VCTRL VGN   VCTRL VSS   sg13_lv_nmos  w=68u   l=0.3u   ng=34     $ matches XMV1
+XRV1  VGP   VBV   VSS         rppd          w=0.5u  l=4.6u             $ 2.5 kohm, 8 % of the tank loss; 4.5 nV/sqrt(Hz) on the gate mean
+XRV2  VGN   VBV   VSS         rppd          w=0.5u  l=4.6u             $ matches XRV1
+XMV1  VCTRL VGP   VCTRL VSS   sg13_lv_nmos  w=40.8u l=0.5u   ng=24     $ 250 fF in inversion; L = 0.5 um lowers the threshold
+XMV2  VCTRL VGN   VCTRL VSS   sg13_lv_nmos  w=40.8u l=0.5u   ng=24     $ matches XMV1
+
+* The longer varactor has less overlap capacitance, so each band spans more
+* and the band tops rise. XCF1 and XCF2 move every band down by about 1 %
+* into that room, which keeps BAND 3 below 5.15 GHz with bcs capacitors.
+XCF1  VCOP  VSS               cap_cmim      w=4.4u  l=4.4u             $ 30 fF fixed
+XCF2  VCON  VSS               cap_cmim      w=4.4u  l=4.4u             $ matches XCF1
 
 * ---- Band bank -------------------------------------------------------------
 * Each switch floats between its two capacitors, whose inner nodes return
