@@ -181,7 +181,7 @@ def draw_core(layout, blocks):
 
     # The clamp's stub turns on Metal4 above the TSPC stages and drops on
     # Metal5 in the gap, over the Q1B and Q2B turns.
-    x_clamp, y_clamp = sw.pin("CK")
+    x_clamp = sw.pin("CK")[0]
     x_drop = (sel.right + tspc1.left) / 2
     y_turn = sw.y + STUB_RISE
     c.stack(x_clamp, y_turn, 3, 4)
@@ -261,9 +261,8 @@ def draw_core(layout, blocks):
     # ---- selector switch supplies ------------------------------------------------
     # VSW meets the selector's top VDD rail at the selector's corner, and the
     # switch's VSS rail drops to the core's on Metal1 in the free gap.
-    x_vsw, y_vsw = sw.pin("VSW")
     for metal in ("metal1", "metal2"):
-        c.box(metal, sel.right - 1.0, sel.top - RAIL, 2 * x_vsw - sel.right, sel.top)
+        c.box(metal, sel.right - 1.0, sel.top - RAIL, sel.right + switch.SIDE_RAIL, sel.top)
     c.box("metal1", sel.right + 0.3, BASE, tspc1.left - 0.3, sw.y + RAIL)
     c.label(2, sel.x + 1.0, sel.top - RAIL / 2, "VSW")
     c.label(2, *sw.pin("VDD"), "VDDS")
