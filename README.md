@@ -40,7 +40,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | Phase noise at 1 MHz, Leeson and control-path estimate from .noise (stretch) | -102 dBc/Hz | -109.4 dBc/Hz (tt), tank -114.2 and control path -111.2 | printed, an estimate |
 | Model agreement, counter bench, reset, slack, routing | | | not built, in signoff/pending |
 
-In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 84 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
+In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 84 ps. With the selector switch placed, the drawn core is 191.8 by 87.2 um, 16733 um2 (prescaler.area_um2 of `signoff run signoff/prescaler.toml` at commit 088f7fd). Its selector takes 99.8 by 83.5 um of that, and the switch, which stands on the two TSPC stages against the selector's right edge, takes 14.8 by 69.7 um (the GDS written by make gds at the same commit).
 
 The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them, and the three misses (VCO coverage with slow devices and fast passives, the 1.5 V device budget at ss, 1.32 V, -40 C, and standby) are listed in signoff/pending.
 
@@ -58,7 +58,7 @@ The test command, which CI runs, builds the counter model and the core's GDS, ru
 
     make test
 
-The drawn core comes from one KLayout Python script, layout/prescaler.py, which places the kit's PCells for each block and wires the blocks into the cell prescaler. `make gds` writes build/gds/prescaler.gds and the picture doc/images/prescaler_layout.png is a copy of the build/prescaler.png that it writes. `make layout` then runs DRC, LVS and extraction:
+The drawn core comes from one KLayout Python script, layout/prescaler.py, which places the kit's PCells for each block and wires the blocks into the cell prescaler. `make gds` writes build/gds/prescaler.gds and the picture doc/images/prescaler_layout.png is a copy of the build/prescaler.png that it writes (the present one from commit 088f7fd). `make layout` then runs DRC, LVS and extraction:
 
     make layout
 
