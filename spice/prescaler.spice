@@ -23,8 +23,9 @@ Xw_i    I    VSS  cparasitic c=6f
 Xw_ib   IB   VSS  cparasitic c=6f
 Xw_q    Q    VSS  cparasitic c=6f
 Xw_qb   QB   VSS  cparasitic c=6f
-* CK to the first TSPC stage, Q1 to the second
-Xw_ck   CK   VSS  cparasitic c=4f
+* CK to the first TSPC stage with the stub to the clamp in sel_switch, Q1
+* to the second
+Xw_ck   CK   VSS  cparasitic c=7f
 Xw_q1   Q1   VSS  cparasitic c=3f
 * Q1B and Q2B return 40 um to the step request in the selector, FPRE runs
 * 20 um to the core edge
