@@ -124,7 +124,7 @@ The schematic macro was read device by device and its benches were run again in 
      - Divide-by-15 at ss_hot fails at 5.8 GHz, where the select flip-flops step and the pointer does not, and at 6.0 GHz a step is lost.
      - high
      - The selector was rebuilt for speed: two gate levels from a converter edge to CK, a second converter driver for the clocks, the step request sampled on CKA by a complementary pair of flip-flops, and the pointer and target register on a buffered CKT (design note on the selector and drawn wiring).
-     - stretch row input_margin (core at 6.2 GHz, MC = 1, ss_hot) was met on the schematic with floorplan wire loads (miscount 0 at 6.2 GHz with MC at 0 and 1, CI run of 488a578). The switched selector supply of L5 then took the top frequency at ss_hot to between 5.75 and 5.9 GHz, so input_margin now misses by 6 periods (listed in signoff/pending); input_range holds in all six cases with a least step margin of 103 ps
+     - stretch row input_margin (core at 6.2 GHz, MC = 1, ss_hot) was met on the schematic with floorplan wire loads (miscount 0 at 6.2 GHz with MC at 0 and 1, CI run of 488a578). The switched selector supply of L5 then took the top frequency at ss_hot to between 5.75 and 5.9 GHz, so input_margin now misses by 8 periods (listed in signoff/pending); input_range holds in all six cases with a least step margin of 103 ps
    * - L2
      - 5 of 20 quad samples stopped in the transient operating point and the bench cut runs at 3 minutes.
      - medium

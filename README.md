@@ -1,6 +1,6 @@
 # Alnair
 
-Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Its standby current with PD high is specified below 2 uA, which the present design does not meet yet (section 2).
+Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. With PD high the selector's supply is switched off, and the macro draws under 2 uA.
 
 ## 1. Block Diagram
 
@@ -24,7 +24,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
 | Input range, 4.5 to 5.6 GHz, 15 and 16 | miscount 0 at ss_hot | 0 in all six cases (ss_hot) | met on the schematic; on the extraction the core gives no CK pulse at ss_hot (signoff sim of the core bench on signoff/prescaler.toml), listed in signoff/pending |
-| Input margin at 6.2 GHz, MC = 1 (stretch) | miscount 0 at ss_hot | 0 (ss_hot) | met on the schematic |
+| Input margin at 6.2 GHz, MC = 1 (stretch) | miscount 0 at ss_hot | 8 (ss_hot) | missed since the selector runs from its switched supply, in signoff/pending |
 | Core under mismatch, 5.6 GHz, MC = 1 (project row) | miscount 0 in 4 samples | 0 in all four (ss_hot) | met on the schematic |
 | Division by 15 at 5.25 GHz on the drawn core (project row, prescaler.toml) | miscount 0 | 0 (tt) | met on the extraction |
 | Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.063 % (ss_hot) | met at every corner |
@@ -33,7 +33,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | VCO coverage, high end | 5.35 GHz or above | 5.621 GHz (ff_hot); 5.439 GHz at ff, 1.32 V, -40 C | met at every corner and at that crossing |
 | VCO amplitude | 400 mV differential peak | 856 mV (ss_hot) | met at every corner |
 | VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.381 V (ff_hot); 1.381 V at ff, 1.32 V, -40 C; 1.465 V at ss, 1.32 V, -40 C | met at every corner and at both crossings |
-| Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | not met, in signoff/pending |
+| Standby, every band code | 2 uA | 1.70 uA (ff_hot), 0.74 uA of it in the selector and its switch | met at every corner and crossing |
 | Active power, divide-by-16 at 5.20 GHz | 12 mW | 7.41 mW (tt) | met |
 | Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | met |
 | Quadrature phase error, 3 sigma (stretch) | 3 deg | -1.81 to 1.70 deg over 20 of 20 samples (tt) | met |
