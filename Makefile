@@ -85,7 +85,7 @@ test: pytest signoff
 # The block schematics keep the wire loads of the core floorplan for the
 # schematic runs of the macro. The drawn core is matched and extracted against
 # copies without them, written here next to the GDS.
-CORE_SPICE := prescaler div2_full div2_quad phase_sel tspc_div2 sel_switch
+CORE_SPICE := prescaler div2_full div2_quad phase_sel tspc_div2
 
 gds:
 	$(PYTHON_EXE) layout/prescaler.py

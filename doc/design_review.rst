@@ -124,7 +124,7 @@ The schematic macro was read device by device and its benches were run again in 
      - Divide-by-15 at ss_hot fails at 5.8 GHz, where the select flip-flops step and the pointer does not, and at 6.0 GHz a step is lost.
      - high
      - The selector was rebuilt for speed: two gate levels from a converter edge to CK, a second converter driver for the clocks, the step request sampled on CKA by a complementary pair of flip-flops, and the pointer and target register on a buffered CKT (design note on the selector and drawn wiring).
-     - stretch row input_margin (core at 6.2 GHz, MC = 1, ss_hot) was met on the schematic with floorplan wire loads (miscount 0 at 6.2 GHz with MC at 0 and 1, CI run of 488a578). The switched selector supply of L5 then took the top frequency at ss_hot to between 5.75 and 5.9 GHz, so input_margin now misses by 8 periods (listed in signoff/pending); input_range holds in all six cases with a least step margin of 103 ps
+     - stretch row input_margin (core at 6.2 GHz, MC = 1, ss_hot); met on the schematic with floorplan wire loads: miscount 0 at 6.2 GHz with MC at 0 and 1, and input_range miscount 0 in all six cases
    * - L2
      - 5 of 20 quad samples stopped in the transient operating point and the bench cut runs at 3 minutes.
      - medium
@@ -134,7 +134,7 @@ The schematic macro was read device by device and its benches were run again in 
      - At ff, 1.32 V, -40 C the largest device voltage is 1.577 V and the coverage top 5.379 GHz.
      - high
      - VBV comes from a replica of the varactor, and the pair current was cut to 30 times IREF (design note on the varactor bias at the fast, cold crossing).
-     - rows vco_device_voltage_fast_cold, vco_coverage_high_fast_cold and vco_device_voltage_slow_cold; met: 1.381 V, 5.439 GHz and 1.465 V. Longer varactors, two fixed band capacitors and a VBV ladder that rises with temperature closed the two VCO misses of the Alnair Crossing Runs (1.559 V at ss, 1.32 V, -40 C, and a coverage low end of 5.18 GHz with slow devices and fast passives, now 5.116 GHz); div2_quad stopped at that passive crossing and was mended (design notes on the quadrature divider with fast passives, VCO coverage with fast passives and the varactor bias at the fast, cold crossing)
+     - rows vco_device_voltage_fast_cold, vco_coverage_high_fast_cold and vco_device_voltage_slow_cold; met: 1.381 V, 5.439 GHz and 1.465 V. Longer varactors, two fixed band capacitors and a VBV ladder that rises with temperature closed the two VCO misses of the Alnair Crossing Runs of commit 1532cc0 (1.559 V at ss, 1.32 V, -40 C, and a coverage low end of 5.18 GHz with slow devices and fast passives, now 5.116 GHz, vco_tuning at the crossings at commit dbee77f); div2_quad stopped at that passive crossing and was mended (design notes on the quadrature divider with fast passives, VCO coverage with fast passives and the varactor bias at the fast, cold crossing)
    * - L4
      - The phase-noise estimate left out the FM of the varactor control voltage.
      - medium
@@ -143,8 +143,8 @@ The schematic macro was read device by device and its benches were run again in 
    * - L5
      - Standby misses at 2.80 uA, and two switched-supply attempts broke divide-by-15.
      - high
-     - The selector runs from a rail switched by PD through a 400 um, L = 0.35 um header, with 2 pF of decoupling, a pull-down that holds the rail at VSS in standby, a clamp on CK and a reset released after the rail is up (sel_switch). The first two attempts failed because the selector stood within a few percent of its top frequency, where even 14 mV of rail drop cost 60 ps of setup (design note on selector leakage).
-     - standby at every band code with each block's share; met on the schematic: 1.70 uA at ff_hot, 0.74 uA of it in the selector, and 1.70 uA at the fast crossing with wcs passives. The cost is the 6.2 GHz stretch case (L1)
+     - Not fixed after three attempts. The third switched the whole selector through a 400 um header and met the row at 1.70 uA, but its 34 mV of drop took the selector's top frequency at ss_hot below 5.9 GHz and core_mismatch failed in three of four samples at 5.6 GHz, so it was taken out. The first two failed for the same reason, the selector standing within a few percent of its top frequency (design note on selector leakage, which also gives the header trade).
+     - standby at every band code with each block's share; open: 3.83 uA at ff_hot, listed in signoff/pending with the three attempts
    * - L6
      - Faults rerun the longest rows.
      - low
@@ -183,8 +183,8 @@ The revised plan was read once more before the core was drawn. The findings and 
    * - V2
      - A switched selector rail alone cannot reach the standby budget.
      - high
-     - As L5: the switch covers every gate of the selector, and its header is sized for leakage at ff_hot against drop at ss_hot.
-     - met, as L5
+     - As L5: a switch over the whole selector meets the row only with a selector that keeps its margin on about 30 mV less supply.
+     - open, as L5
    * - V3
      - CI would run past 30 minutes.
      - medium

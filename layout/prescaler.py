@@ -15,7 +15,6 @@ import tspc   # noqa: E402
 from draw import PAD, TRACK    # noqa: E402
 
 import selector  # noqa: E402
-import switch    # noqa: E402
 
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
@@ -36,21 +35,14 @@ GAP = {
 FPRE_STUB  = 1.0
 SHIELD_END = 0.3      # grounded shields stop short of the selector's edge
 
-# The switch stands upright on the TSPC stages, against the selector's right
-# edge, so its pins at its bottom edge come out next to CK.
-SWITCH_GAP  = 1.0     # above the TSPC stages' VDDT rails
-STUB_RISE   = 0.4     # CK turn above the switch's bottom edge
-DROP_RISE   = 1.2     # PD and PDR turns, clear of the CK turn
-
-SLOW_NETS   = ("VBC1", "VBC2", "MC", "PD", "PDR")
+SLOW_NETS   = ("VBC1", "VBC2", "MC", "PD")
 SLOW_TOP    = 1.2     # first channel track below the blocks
 SLOW_PITCH  = 0.6
 DROP_PAD    = 0.6     # Metal3 to Metal2 turn below the VSS rail
 BASE        = SLOW_TOP + SLOW_PITCH * (len(SLOW_NETS) - 1) + 0.3
 
 # Labelled in the top cell, so the extraction keeps their names for probes
-INNER_NETS = ("DP", "DN", "I", "IB", "Q", "QB", "CK", "Q1", "Q1B", "Q2B", "PDR")
-PORT_NETS  = ("VBC1", "VBC2", "MC", "PD")
+INNER_NETS = ("DP", "DN", "I", "IB", "Q", "QB", "CK", "Q1", "Q1B", "Q2B")
 
 SUB_CELL_TEXT = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
 
@@ -64,14 +56,11 @@ def draw_blocks(layout):
     outputs = {text: y for text, metal, x, y in full.pins}
     quad = cml.draw_div2_quad(layout, (outputs["DP"] + outputs["DN"]) / 2)
     phase_sel = selector.draw_phase_sel(layout)
-    stage = tspc.draw_tspc(layout)
-    switch_height = max(switch.min_height(), phase_sel.height - stage.height - SWITCH_GAP)
     return {
         "div2_full": full,
         "div2_quad": quad,
         "phase_sel": phase_sel,
-        "tspc_div2": stage,
-        "sel_switch": switch.draw_sel_switch(layout, switch_height),
+        "tspc_div2": tspc.draw_tspc(layout),
     }
 
 
@@ -145,10 +134,6 @@ def draw_core(layout, blocks):
     tspc1, tspc2 = placed["tspc1"], placed["tspc2"]
     right = tspc2.right + FPRE_STUB
 
-    y_switch = max(tspc1.top, tspc2.top) + SWITCH_GAP
-    c.place(blocks["sel_switch"].cell, sel.right, y_switch)
-    sw = Placed(blocks["sel_switch"], sel.right, y_switch)
-
     # ---- DP and DN -------------------------------------------------------------
     # The two cross once, on different metals, and take the same length
     # because div2_quad's input islands are centred on the pair.
@@ -178,17 +163,6 @@ def draw_core(layout, blocks):
     x_out, y_out = sel.pin("CK")
     x_in, y_in = tspc1.pin("CK")
     route.h("CK", 2, x_out, x_in, y_out)
-
-    # The clamp's stub turns on Metal4 above the TSPC stages and drops on
-    # Metal5 in the gap, over the Q1B and Q2B turns.
-    x_clamp = sw.pin("CK")[0]
-    x_drop = (sel.right + tspc1.left) / 2
-    y_turn = sw.y + STUB_RISE
-    c.stack(x_clamp, y_turn, 3, 4)
-    route.h("CK", 4, x_drop, x_clamp, y_turn)
-    c.stack(x_drop, y_turn, 4, 5)
-    route.v("CK", 5, x_drop, y_turn, y_out)
-    c.stack(x_drop, y_out, 2, 5)
 
     # ---- Q1 ------------------------------------------------------------------------
     x_out, y_out = tspc1.pin("Q")
@@ -256,43 +230,25 @@ def draw_core(layout, blocks):
         c.box(metal, tspc1.right, tspc1.top - RAIL, tspc2.left, tspc2.top)
     c.box("nwell", tspc1.right, tspc1.y + tspc.Y_PMOS_BOT - 0.6, tspc2.left, tspc2.top)
     c.label(2, full.x + 1.0, full.top - RAIL / 2, "VDDD")
+    c.label(2, sel.x + 1.0, sel.top - RAIL / 2, "VDDS")
     c.label(2, tspc1.x + 1.0, tspc1.top - RAIL / 2, "VDDT")
 
-    # ---- selector switch supplies ------------------------------------------------
-    # VSW meets the selector's top VDD rail at the selector's corner, and the
-    # switch's VSS rail drops to the core's on Metal1 in the free gap.
-    for metal in ("metal1", "metal2"):
-        c.box(metal, sel.right - 1.0, sel.top - RAIL, sel.right + switch.SIDE_RAIL, sel.top)
-    c.box("metal1", sel.right + 0.3, BASE, tspc1.left - 0.3, sw.y + RAIL)
-    c.label(2, sel.x + 1.0, sel.top - RAIL / 2, "VSW")
-    c.label(2, *sw.pin("VDD"), "VDDS")
-
     # ---- slow channel ----------------------------------------------------------------
-    # The switch's pins come down from above the TSPC stages on Metal5.
     pins = {net: [] for net in SLOW_NETS}
-    for key, pin, net in (("full", "VBC1", "VBC1"), ("quad", "VBC2", "VBC2"), ("sel", "MC", "MC"),
-                          ("sel", "PD", "PDR"), ("tspc1", "PD", "PD"), ("tspc2", "PD", "PD")):
-        pins[net].append((placed[key].pin(pin), 3))
-    for net in ("PD", "PDR"):
-        pins[net].append((sw.pin(net), 5))
+    for key, net in (("full", "VBC1"), ("quad", "VBC2"), ("sel", "MC"), ("sel", "PD"),
+                     ("tspc1", "PD"), ("tspc2", "PD")):
+        pins[net].append(placed[key].pin(net))
     for k, net in enumerate(SLOW_NETS):
         y_track = BASE - SLOW_TOP - k * SLOW_PITCH
         y_turn = BASE - DROP_PAD
-        xs = [x for (x, y), metal in pins[net]]
-        x_start = 0 if net in PORT_NETS else min(xs) - PAD / 2
-        route.h(net, 3, x_start, max(xs) + PAD / 2, y_track)
-        for (x_pin, y_pin), metal in pins[net]:
-            if metal == 5:
-                y_pin = sw.y + DROP_RISE
-                c.stack(x_pin, y_pin, 3, 5)
-                c.stack(x_pin, y_turn, 2, 5)
-            else:
-                c.via(2, x_pin, y_turn)
-            route.v(net, metal, x_pin, y_pin, y_turn)
+        xs = [x for x, y in pins[net]]
+        route.h(net, 3, 0, max(xs) + PAD / 2, y_track)
+        for x_pin, y_pin in pins[net]:
+            route.v(net, 3, x_pin, y_pin, y_turn)
+            c.via(2, x_pin, y_turn)
             route.v(net, 2, x_pin, y_turn, y_track)
             c.via(2, x_pin, y_track)
-        if net in PORT_NETS:
-            c.label(3, 0.3, y_track, net)
+        c.label(3, 0.3, y_track, net)
 
     return top, route.length
 

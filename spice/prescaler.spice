@@ -9,8 +9,7 @@
 * joined at the macro, so the standby bench reads each share apart.
 XFULL   INP  INN  VBC1 DP   DN   VDDD VSS                          div2_full
 XQUAD   DP   DN   VBC2 I    IB   Q    QB   VDDD VSS                div2_quad
-XSW     PD   CK   PDR  VDDS VSW  VSS                               sel_switch
-XSEL    I    IB   Q    QB   MC   Q1B  Q2B  PDR  CK   VSW  VSS      phase_sel
+XSEL    I    IB   Q    QB   MC   Q1B  Q2B  PD   CK   VDDS VSS      phase_sel
 XTSPC1  CK   PD   Q1   Q1B  VDDT VSS                               tspc_div2
 XTSPC2  Q1   PD   FPRE Q2B  VDDT VSS                               tspc_div2
 
@@ -23,9 +22,8 @@ Xw_i    I    VSS  cparasitic c=6f
 Xw_ib   IB   VSS  cparasitic c=6f
 Xw_q    Q    VSS  cparasitic c=6f
 Xw_qb   QB   VSS  cparasitic c=6f
-* CK to the first TSPC stage with the stub to the clamp in sel_switch, Q1
-* to the second
-Xw_ck   CK   VSS  cparasitic c=7f
+* CK to the first TSPC stage, Q1 to the second
+Xw_ck   CK   VSS  cparasitic c=4f
 Xw_q1   Q1   VSS  cparasitic c=3f
 * Q1B and Q2B return 40 um to the step request in the selector, FPRE runs
 * 20 um to the core edge

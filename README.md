@@ -1,6 +1,6 @@
 # Alnair
 
-Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. With PD high the selector's supply is switched off, and the macro draws under 2 uA.
+Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Its standby current with PD high is specified below 2 uA, which the present design does not meet yet (section 2).
 
 ## 1. Block Diagram
 
@@ -24,7 +24,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
 | Input range, 4.5 to 5.6 GHz, 15 and 16 | miscount 0 at ss_hot | 0 in all six cases (ss_hot) | met on the schematic; on the extraction the core gives no CK pulse at ss_hot (signoff sim of the core bench on signoff/prescaler.toml), listed in signoff/pending |
-| Input margin at 6.2 GHz, MC = 1 (stretch) | miscount 0 at ss_hot | 8 (ss_hot) | missed since the selector runs from its switched supply, in signoff/pending |
+| Input margin at 6.2 GHz, MC = 1 (stretch) | miscount 0 at ss_hot | 0 (ss_hot) | met on the schematic |
 | Core under mismatch, 5.6 GHz, MC = 1 (project row) | miscount 0 in 4 samples | 0 in all four (ss_hot) | met on the schematic |
 | Division by 15 at 5.25 GHz on the drawn core (project row, prescaler.toml) | miscount 0 | 0 (tt) | met on the extraction |
 | Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.063 % (ss_hot) | met at every corner |
@@ -33,14 +33,14 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | VCO coverage, high end | 5.35 GHz or above | 5.621 GHz (ff_hot); 5.439 GHz at ff, 1.32 V, -40 C | met at every corner and at that crossing |
 | VCO amplitude | 400 mV differential peak | 856 mV (ss_hot) | met at every corner |
 | VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.381 V (ff_hot); 1.381 V at ff, 1.32 V, -40 C; 1.465 V at ss, 1.32 V, -40 C | met at every corner and at both crossings |
-| Standby, every band code | 2 uA | 1.70 uA (ff_hot), 0.74 uA of it in the selector and its switch | met at every corner and crossing |
+| Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | not met, in signoff/pending |
 | Active power, divide-by-16 at 5.20 GHz | 12 mW | 7.41 mW (tt) | met |
 | Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | met |
 | Quadrature phase error, 3 sigma (stretch) | 3 deg | -1.81 to 1.70 deg over 20 of 20 samples (tt) | met |
 | Phase noise at 1 MHz, Leeson and control-path estimate from .noise (stretch) | -102 dBc/Hz | -109.9 dBc/Hz (tt), tank -114.1 and control path -111.9 | printed, an estimate |
 | Model agreement, counter bench, reset, slack, routing | | | not built, in signoff/pending |
 
-In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 84 ps. With the selector switch placed, the drawn core is 191.8 by 87.2 um, 16733 um2 (prescaler.area_um2 of `signoff run signoff/prescaler.toml` at commit 088f7fd). Its selector takes 99.8 by 83.5 um of that, and the switch, which stands on the two TSPC stages against the selector's right edge, takes 14.8 by 69.7 um (the GDS written by make gds at the same commit).
+In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 84 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
 
 The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them. The two VCO misses of that table (coverage with slow devices and fast passives, and the 1.5 V device budget at ss, 1.32 V, -40 C) were closed at commit dbee77f, whose vco_tuning figures at the crossings are given in the design notes VCO Coverage with Fast Passives and Varactor Bias at the Fast, Cold Crossing, and the standby miss is listed in signoff/pending. The VCO rows, wake-up, active power and phase noise in the table above come from signoff sim runs of that commit.
 
@@ -58,7 +58,7 @@ The test command, which CI runs, builds the counter model and the core's GDS, ru
 
     make test
 
-The drawn core comes from one KLayout Python script, layout/prescaler.py, which places the kit's PCells for each block and wires the blocks into the cell prescaler. `make gds` writes build/gds/prescaler.gds and the picture doc/images/prescaler_layout.png is a copy of the build/prescaler.png that it writes (the present one from commit 088f7fd). `make layout` then runs DRC, LVS and extraction:
+The drawn core comes from one KLayout Python script, layout/prescaler.py, which places the kit's PCells for each block and wires the blocks into the cell prescaler. `make gds` writes build/gds/prescaler.gds and the picture doc/images/prescaler_layout.png is a copy of the build/prescaler.png that it writes. `make layout` then runs DRC, LVS and extraction:
 
     make layout
 
