@@ -19,7 +19,7 @@ The prescaler divides the VCO by 4 in two CML stages, selects one of four 25 %-d
 
 ## 2. Results
 
-The figures below come from the `signoff run` of signoff/alnair.toml and signoff/prescaler.toml in CI, in a clean clone of commit 488a578 on 2026-12-23. The macro's rows are judged on the schematic, with the wire loads of the core floorplan at 0.2 fF/um. The core is drawn and passes DRC and LVS, and its extraction divides by 15 at tt, but the drawn selector is not yet at speed, so no row of the macro is signed off on the extraction (drawn_core_whole in signoff/pending).
+The figures below come from the `signoff run` of signoff/alnair.toml and signoff/prescaler.toml in CI, in a clean clone of commit 1749767 on 2026-12-23. The macro's rows are judged on the schematic, with the wire loads of the core floorplan at 0.2 fF/um. The core is drawn and passes DRC and LVS, and its extraction divides by 15 at tt, but the drawn selector is not yet at speed, so no row of the macro is signed off on the extraction (drawn_core_whole in signoff/pending).
 
 | Row | Limit | Worst figure (corner) | State |
 |---|---|---|---|
@@ -33,18 +33,18 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | VCO coverage, high end | 5.35 GHz or above | 5.621 GHz (ff_hot); 5.439 GHz at ff, 1.32 V, -40 C | met at every corner and at that crossing |
 | VCO amplitude | 400 mV differential peak | 856 mV (ss_hot) | met at every corner |
 | VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.381 V (ff_hot); 1.381 V at ff, 1.32 V, -40 C; 1.465 V at ss, 1.32 V, -40 C | met at every corner and at both crossings |
-| Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | not met, in signoff/pending |
+| Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | not met after three attempts (design note Selector Leakage in Standby), in signoff/pending |
 | Active power, divide-by-16 at 5.20 GHz | 12 mW | 7.41 mW (tt) | met |
 | Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | met |
-| Quadrature phase error, 3 sigma (stretch) | 3 deg | -1.81 to 1.70 deg over 20 of 20 samples (tt) | met |
+| Quadrature phase error, 3 sigma (stretch) | 3 deg | -2.97 to 2.38 deg over 20 of 20 samples (tt) | met |
 | Phase noise at 1 MHz, Leeson and control-path estimate from .noise (stretch) | -102 dBc/Hz | -109.9 dBc/Hz (tt), tank -114.1 and control path -111.9 | printed, an estimate |
 | Model agreement, counter bench, reset, slack, routing | | | not built, in signoff/pending |
 
-In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 84 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
+In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 105 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
 
-The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them. The two VCO misses of that table (coverage with slow devices and fast passives, and the 1.5 V device budget at ss, 1.32 V, -40 C) were closed at commit dbee77f, whose vco_tuning figures at the crossings are given in the design notes VCO Coverage with Fast Passives and Varactor Bias at the Fast, Cold Crossing, and the standby miss is listed in signoff/pending. The VCO rows, wake-up, active power and phase noise in the table above come from signoff sim runs of that commit.
+The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them. The two VCO misses of that table (coverage with slow devices and fast passives, and the 1.5 V device budget at ss, 1.32 V, -40 C) were closed at commit dbee77f, whose vco_tuning figures at the crossings are given in the design notes VCO Coverage with Fast Passives and Varactor Bias at the Fast, Cold Crossing, and the standby miss is listed in signoff/pending. The VCO rows, wake-up, active power and phase noise in the table above come from the CI run of commit 1749767 and agree with the signoff sim runs of commit dbee77f. The quadrature spread widened from -1.81 to 1.70 deg in the CI run of commit 488a578. The bias change of dbee77f is the only change to the blocks under the quad bench since then, and the cause has not been investigated.
 
-CI took 16 minutes and 95 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in that run of commit 488a578. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
+CI took 15.5 minutes and 99 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in that run of commit 1749767. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
 
 ## 3. Use
 
