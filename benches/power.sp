@@ -6,8 +6,8 @@ Alnair active power at 5.25 GHz, divide by 16
 .include spice/prescaler.spice
 .include spice/alnair.spice
 
-* band 1 reaches 5.25 GHz near 0.32 V at tt in phase_noise; the macro runs near 5.2 GHz there
-.param band=1 vctrl=0.32
+* band 1 puts the macro at 5.25 GHz near 0.44 V at tt
+.param band=1 vctrl=0.44
 
 * ---- supply and inputs ------------------------------------------------------
 VDD   vdd 0 {vdd}

@@ -41,13 +41,12 @@ XMC2  VBC2  VBC2  VSS   VSS   sg13_lv_nmos  w=0.6u  l=0.13u            $ about 2
 XDC2  VBC2  PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
 
 * ---- Varactor bias and band-driver mid rail --------------------------------
-* VBV is a replica of the varactors, diode-connected, in a ladder from the
-* PD-switched rail, so it sits a varactor threshold above VCV. Hot and slow,
-* the lowest band needs VCV high; cold at 1.32 V, the varactor gates (VBV
-* plus the tank swing) must stay below 1.5 V. The rsil foot and the rhigh
-* head raise the ladder ratio by about 30 % from -40 to 125 C, and the rppd
-* part of the head evens out the passive corners. Every unit is large, since
-* small rhigh units carried most of the flicker on VBV.
+* VBV is a diode-connected replica of the varactors, a varactor threshold
+* above VCV. The ladder ratio rises about 30 % from -40 to 125 C (rsil foot,
+* rhigh head), so VCV is high enough for the lowest band hot and slow while
+* the varactor gates stay under 1.5 V cold at 1.32 V. The rppd part of the
+* head evens out the passive corners. Small rhigh units carried most of the
+* flicker on VBV, so every unit is large.
 XMPL  VLT   PD    VDD   VDD   sg13_lv_pmos  w=30u   l=0.5u   ng=6      $ PD opens both ladders; long for leakage
 XRV1  VLT   VLA   VSS         rhigh         w=8u    l=3.9u             $ 0.69 kohm, the falling part of the head
 XRV3  VLA   VBV   VSS         rppd          w=2u    l=7.5u             $ 1.0 kohm, balances rhigh against rsil over corners

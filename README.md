@@ -34,7 +34,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | VCO amplitude | 400 mV differential peak | 856 mV (ss_hot) | met at every corner |
 | VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.381 V (ff_hot); 1.381 V at ff, 1.32 V, -40 C; 1.465 V at ss, 1.32 V, -40 C | met at every corner and at both crossings |
 | Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | not met after three attempts (design note Selector Leakage in Standby), in signoff/pending |
-| Active power, divide-by-16 at 5.20 GHz | 12 mW | 7.41 mW (tt) | met |
+| Active power, divide-by-16 at 5.25 GHz | 12 mW | 7.42 mW (tt), signoff sim of the power bench at the commit that set VCTRL 0.44 V | met |
 | Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | met |
 | Quadrature phase error, 3 sigma (stretch) | 3 deg | -2.97 to 2.38 deg over 20 of 20 samples (tt) | met |
 | Phase noise at 1 MHz, Leeson and control-path estimate from .noise (stretch) | -102 dBc/Hz | -109.9 dBc/Hz (tt), tank -114.1 and control path -111.9 | printed, an estimate |
@@ -42,7 +42,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 
 In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 105 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
 
-The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them. The two VCO misses of that table (coverage with slow devices and fast passives, and the 1.5 V device budget at ss, 1.32 V, -40 C) were closed at commit dbee77f, whose vco_tuning figures at the crossings are given in the design notes VCO Coverage with Fast Passives and Varactor Bias at the Fast, Cold Crossing, and the standby miss is listed in signoff/pending. The VCO rows, wake-up, active power and phase noise in the table above come from the CI run of commit 1749767 and agree with the signoff sim runs of commit dbee77f. The quadrature spread widened from -1.81 to 1.70 deg in the CI run of commit 488a578. The bias change of dbee77f is the only change to the blocks under the quad bench since then, and the cause has not been investigated.
+The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them. The two VCO misses of that table (coverage with slow devices and fast passives, and the 1.5 V device budget at ss, 1.32 V, -40 C) were closed at commit dbee77f, whose vco_tuning figures at the crossings are given in the design notes VCO Coverage with Fast Passives and Varactor Bias at the Fast, Cold Crossing, and the standby miss is listed in signoff/pending. The VCO rows, wake-up and phase noise in the table above come from the CI run of commit 1749767 and agree with the signoff sim runs of commit dbee77f. The quadrature spread was -1.81 to 1.70 deg in the CI run of commit 488a578 and has widened since. The bias change of dbee77f is the only change to the blocks under the quad bench in between, and the cause has not been investigated.
 
 CI took 15.5 minutes and 99 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in that run of commit 1749767. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
 
