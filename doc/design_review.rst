@@ -134,7 +134,7 @@ The schematic macro was read device by device and its benches were run again in 
      - At ff, 1.32 V, -40 C the largest device voltage is 1.577 V and the coverage top 5.379 GHz.
      - high
      - VBV comes from a replica of the varactor, and the pair current was cut to 30 times IREF (design note on the varactor bias at the fast, cold crossing).
-     - rows vco_device_voltage_fast_cold, vco_coverage_high_fast_cold and vco_device_voltage_slow_cold; met: 1.381 V, 5.439 GHz and 1.465 V. Longer varactors, two fixed band capacitors and a VBV ladder that rises with temperature closed the two VCO misses of the Alnair Crossing Runs of commit 1532cc0 (1.559 V at ss, 1.32 V, -40 C, and a coverage low end of 5.18 GHz with slow devices and fast passives, now 5.116 GHz, vco_tuning at the crossings at commit dbee77f); div2_quad stopped at that passive crossing and was mended (design notes on the quadrature divider with fast passives, VCO coverage with fast passives and the varactor bias at the fast, cold crossing)
+     - rows vco_device_voltage_fast_cold, vco_coverage_high_fast_cold and vco_device_voltage_slow_cold; met: 1.381 V, 5.439 GHz and 1.465 V. Longer varactors, two fixed band capacitors and a VBV ladder that rises with temperature closed the two VCO misses of the Alnair Crossing Runs of commit 1532cc0 (1.559 V at ss, 1.32 V, -40 C, and a coverage low end of 5.18 GHz with slow devices and fast passives, now 5.116 GHz, vco_tuning at the crossings at commit dbee77f); div2_quad stopped at that passive crossing and was mended (design notes on the quadrature divider with fast passives, VCO coverage with fast passives and the varactor bias at the fast, cold crossing). The Alnair Crossing Runs of commit 2ab5e65 meet every row at every crossing except standby (L5), with no device above 1.465 V
    * - L4
      - The phase-noise estimate left out the FM of the varactor control voltage.
      - medium

@@ -42,7 +42,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 
 In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 105 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
 
-The Alnair Crossing Runs, from `make crossings` at commit 1532cc0, hold every block's shortest bench at the five crossings. No device exceeds 1.6 V at any of them. The two VCO misses of that table (coverage with slow devices and fast passives, and the 1.5 V device budget at ss, 1.32 V, -40 C) were closed at commit dbee77f, whose vco_tuning figures at the crossings are given in the design notes VCO Coverage with Fast Passives and Varactor Bias at the Fast, Cold Crossing, and the standby miss is listed in signoff/pending. The VCO rows, wake-up and phase noise in the table above come from the CI run of commit 1749767 and agree with the signoff sim runs of commit dbee77f. The quadrature spread was -1.81 to 1.70 deg in the CI run of commit 488a578 and has widened since. The bias change of dbee77f is the only change to the blocks under the quad bench in between, and the cause has not been investigated.
+The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 2ab5e65, hold every block's shortest bench at the five crossings. Every row is met there except standby, at 3.25 uA with fast devices at 1.08 V and 125 C and 3.83 uA with fast devices and wcs passives, for the reason given in the results table. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C. The quadrature spread was -1.81 to 1.70 deg in the CI run of commit 488a578 and has widened since. The bias change of dbee77f is the only change to the blocks under the quad bench in between, and the cause has not been investigated.
 
 CI took 15.5 minutes and 99 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, in that run of commit 1749767. signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
 
