@@ -95,8 +95,14 @@ gds:
 layout: gds
 	signoff run $(CORE) --only drawn
 
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# The counter testbench around the real-number model, ratio 1171 included;
+# prints the ratio and the divided frequency from exact VCO edge counts
 model:
-	@echo "make $@ is not built yet; see signoff/pending"; exit 1
+	$(PYTHON) benches/counters.py --vctrl $(VCTRL) --band $(BAND) --work build/model
 
 clean:
 	rm -rf build
