@@ -19,6 +19,8 @@ SOURCES = (
     "benches/counters_tb.sv",
 )
 FIGURES = ("failures", "unknown_outputs")
+# the committed parameters, so a fresh clone runs with no simulation
+PARAMS = "model/params/tt.svh"
 DONE = "counters_tb done"
 MESSAGES_SHOWN = 20
 
@@ -36,7 +38,7 @@ def simulate(root, work, vctrl, band):
     work.mkdir(parents=True, exist_ok=True)
     image = work / "counters_tb.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(root / "model"), "-o", str(image),
+        ["iverilog", "-g2012", f'-DVCO_PARAMS="{root / PARAMS}"', "-o", str(image),
          *(str(root / source) for source in SOURCES)],
         capture_output=True, text=True)
     if compiled.returncode != 0:
