@@ -21,9 +21,9 @@ module vco_model (
     // Tuning curve
     // ------------------------------------------------------------------------
 
-    // The varactors tune at GAIN between two edges SPAN apart, with KNEE the
-    // upper one, where they leave inversion. The edges are thermal, so their
-    // width is EDGE_SLOPE kT/q. Outside the edges a residual RESIDUAL x GAIN
+    // Each band tunes at its gain between two edges SPAN_V apart. The upper
+    // edge is the knee, where the varactors leave inversion. The edges are
+    // thermal, EDGE_SLOPE kT/q wide, and outside them RESIDUAL times the gain
     // is left from the depletion and junction capacitance.
     localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
     localparam real WIDTH = EDGE_SLOPE * BOLTZMANN_OVER_Q * (TEMP_C + 273.15);
