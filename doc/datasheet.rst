@@ -80,9 +80,38 @@ MC must be settled at the phase_sel pin within the window below after FPRE rises
      - 1.65 ns
      - 1.80 ns
 
-The counters are budgeted at 1.2 ns from FPRE to MC on the slow Liberty, which leaves 0.45 ns. The macro bench models that path as a 1.2 ns delay.
+The counters are budgeted at 1.2 ns from FPRE to MC on the slow Liberty, which leaves 0.45 ns. The macro bench models that path as a 1.2 ns delay. After the stock flow, MC settles 0.85 ns after FPRE rises at the counters' pin, on the slow Liberty with a 5 % derate and the extracted wiring (section 4).
 
 3.3 Ratio Inputs
 ----------------
 
 The counters take P and S at the FPRE edge that starts the last FPRE period of each output cycle, so a new ratio applies from the next output cycle on. After PD falls, the counters leave reset on the second FPRE edge and start a new output cycle.
+
+P and S may change just after an FDIV rising edge, as from a register clocked by FDIV, and must then be settled within 1.0 ns of that FPRE edge. They are not taken at that edge, so they carry no hold requirement. A ratio written this way applies exactly from the next output cycle, with no cycle of a mixed ratio in between.
+
+4. Counters
+===========
+
+The counters are synthesised, placed and routed by the kit's stock OpenROAD flow at 375 MHz, timed on the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % early and late derate. The results below come from `signoff sim` of the flow bench on commit 61ed67b. Timing is taken on the extracted wiring with the clock tree propagated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack (slow)
+     - 0.206 ns
+   * - worst hold slack (fast)
+     - 0.115 ns
+   * - MC after FPRE (slow)
+     - 0.849 ns
+   * - routing and antenna violations
+     - 0
+   * - leakage, slow and fast Liberty
+     - 252 nW and 148 nW
+   * - cells, of which flip-flops
+     - 373, 31
+   * - cell area
+     - 4768 um2
+
+The self-checking testbench runs the counters unchanged inside the real-number model in Icarus, with the committed tt parameters of the VCO model. It counts VCO edges in every FPRE period and every output period, and checks each count exactly: S periods of 16 and P - S of 15, FDIV high for ceil(P/2) FPRE periods, and VALID through the cycle. Invalid requests (P < 2 or S >= P) must divide by 16 max(P, 2) with VALID low. The cases are P = 0, 1, 2, 3, 15, 16, 17, 78 and 255 with S = 0, S = P - 1 and S >= P, every S at every P up to 20, and ratio 1171 (P = 78, S = 1), each entered at a cycle end from the case before. The reset test samples MC, FDIV and VALID every 0.5 ns from PD assertion to the end, through a release and a second PD assertion in the middle of a cycle, and counts every unknown sample. On commit a5abeb1 the counters bench reports no failure and no unknown output, and `make model` counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4407 MHz from a 5.2000 GHz VCO (BAND 2, VCTRL 0.6 V).

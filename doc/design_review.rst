@@ -65,7 +65,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - P = 1 left FDIV stuck high and P = 0 was undefined.
      - low
      - VALID low for P < 2 or S >= P, dividing by 16 max(P, 2).
-     - counter testbench (not built yet, listed in signoff/pending)
+     - counter testbench, P = 0 and 1 with several S and S >= P at P = 2, 3, 15 and 255; met: every output period is 16 max(P, 2) VCO periods with VALID low and FDIV high for one FPRE period at P < 2 (signoff sim of the counters bench, commit a5abeb1)
 
 2. Cases of the Second Review
 ============================

@@ -38,7 +38,12 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | met |
 | Quadrature phase error, 3 sigma (stretch) | 3 deg | -2.97 to 2.38 deg over 20 of 20 samples (tt) | met |
 | Phase noise at 1 MHz, Leeson and control-path estimate from .noise (stretch) | -102 dBc/Hz | -109.9 dBc/Hz (tt), tank -114.1 and control path -111.9 | printed, an estimate |
-| Model agreement, counter bench, reset, slack, routing | | | not built, in signoff/pending |
+| Counter bench, every count exact (project row) | 0 failed checks | 0 (signoff sim of the counters bench, commit a5abeb1) | met |
+| Counter reset, unknown outputs (project row) | 0 | 0 (same run) | met |
+| Counter setup slack, slow Liberty, 5 % derate (project row) | 0 ns or more | 0.206 ns (signoff sim of the flow bench, commit 61ed67b) | met |
+| Counter hold slack, fast Liberty, 5 % derate (project row) | 0 ns or more | 0.115 ns (same run) | met |
+| Counter routing violations (project row) | 0 | 0 (same run) | met |
+| Model agreement | | | in signoff/pending |
 
 In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 105 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run), and its selector takes 99.8 by 83.5 um of that (the GDS written by make gds at the same commit).
 
@@ -62,6 +67,6 @@ The drawn core comes from one KLayout Python script, layout/prescaler.py, which 
 
     make layout
 
-`make wake CORNER=ff TEMP=125` reports the time from PD release to the first correct divided period, and `make phase-noise` records the phase-noise estimate without gating anything. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst. `make model` is not built yet.
+`make wake CORNER=ff TEMP=125` reports the time from PD release to the first correct divided period, and `make phase-noise` records the phase-noise estimate without gating anything. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst. `make model` runs the counter testbench around the real-number model in Icarus, ratio 1171 included, and prints the ratio and the divided frequency from exact VCO edge counts (BAND and VCTRL as for make tb). `python3 flow/run.py` runs the counters through the stock OpenROAD flow and prints their slack, routing violations and leakage.
 
-The kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator, KLayout's Python module and Python 3 with pytest are required. The Alnair Datasheet and the Alnair Design Review Findings, with the state of each finding, are in doc/, beside one short note for each design failure met so far.
+The kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator, Icarus Verilog, the stock OpenROAD flow under FLOW_HOME with OpenROAD and Yosys, KLayout's Python module and Python 3 with pytest are required. The Alnair Datasheet and the Alnair Design Review Findings, with the state of each finding, are in doc/, beside one short note for each design failure met so far.
