@@ -24,7 +24,7 @@ corner_name = $(strip \
   $(if $(filter ff,$(CORNER)),ff_hot, \
   $(CORNER)))))
 
-.PHONY: all cosim tb wake phase-noise crossings pytest signoff test gds layout model clean
+.PHONY: all cosim tb wake phase-noise crossings pytest signoff test gds layout model plots clean
 
 all: cosim
 
@@ -103,6 +103,23 @@ layout: gds
 # prints the ratio and the divided frequency from exact VCO edge counts
 model:
 	$(PYTHON) benches/counters.py --vctrl $(VCTRL) --band $(BAND) --work build/model
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+PLOTS  := build/plots
+COMMIT  = $(shell git rev-parse --short HEAD)
+
+plots: $(COSIM_LIB)
+	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 2 --out $(PLOTS)/model_tt
+	signoff sim $(CONFIG) model --corner ss_cold --samples 0 -j 2 --out $(PLOTS)/model_ss_cold
+	signoff sim $(CONFIG) macro --corner ss_cold --samples 0 --out $(PLOTS)/macro_ss_cold
+	$(PYTHON) tools/plots.py tuning tt=$(PLOTS)/model_tt/spec/model/tt ss_cold=$(PLOTS)/model_ss_cold/spec/model/ss_cold \
+	    --label "model bench at tt (solid) and ss_cold (dotted), commit $(COMMIT); markers transistors, lines model"
+	$(PYTHON) tools/plots.py wake $(PLOTS)/macro_ss_cold --vdd 1.08 \
+	    --label "macro bench, ss_cold, BAND 2, P = 4, S = 3, commit $(COMMIT)"
 
 clean:
 	rm -rf build

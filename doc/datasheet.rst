@@ -1,11 +1,22 @@
-===============
+================
 Alnair Datasheet
-===============
+================
 
 1. Description
 ==============
 
-Alnair is a hard macro for a 5 GHz WLAN synthesizer on IHP SG13G2. A complementary LC VCO drives a 15/16 dual-modulus prescaler built on imbalanced phase switching, which clocks the P and S counters. The division from VCO to FDIV is 15P + S. Every transistor is an sg13_lv device, and the macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C.
+Alnair is a hard macro for a 5 GHz WLAN synthesizer on IHP SG13G2. A complementary LC VCO drives a 15/16 dual-modulus prescaler built on imbalanced phase switching, which clocks the P and S counters. The division from VCO to FDIV is 15P + S for 2 <= P <= 255 and S < P. Every transistor is an sg13_lv device, and the macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. The block diagram follows.
+
+.. code-block:: text
+
+                              VCTRL  BAND[1:0]
+                                |      |
+    IREF --> bias --VBN,VBV,VM--> vco --VCOP/VCON--> div2_full --> div2_quad --I,Q--> phase_sel --CK--> tspc_div2 --> tspc_div2 --FPRE--+
+    PD ----> |  \--VBC1,VBC2----------------------------^-------------^                   ^                                             |
+                                                                                          | MC                                          |
+    P[7:0], S[3:0] ---------------------------------------------------------------> counters --> FDIV, VALID <------------------------- +
+
+The prescaler (div2_full to the second tspc_div2) is drawn as one cell. The VCO's inductor is a lumped model of Q 12 outside the drawn core.
 
 2. Pins
 =======
@@ -52,18 +63,180 @@ The macro pins are listed below. FPRE and MC join the analog core to the counter
      - CMOS
      - low while P < 2 or S >= P, when the counters divide by 16 max(P, 2)
 
-3. Timing
+
+3. Electrical Characteristics
+=============================
+
+Every row of the specification is listed below with its limit and the worst figure over the corners that CI simulates. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives), with IREF at 50, 45, 45 and 55 uA. The view is schematic where the figure comes from the transistor netlists with estimated wire loads, extraction where it comes from the drawn prescaler, and model where it comes from the real-number model. Unless a row names another run, the figures come from the CI run of commit 2ab5e65 (signoff run of signoff/alnair.toml in a clean clone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - View and run
+   * - Input range, divide-by-15 and 16 correct, 4.5 to 5.6 GHz, 400 mV differential peak
+     - miscount 0
+     - 0 in all six cases
+     - ss_hot
+     - schematic with floorplan wire loads (the specification asks for the extraction, see section 14)
+   * - Function, P = 4, S = 3, period error
+     - 0.5 %
+     - 0.058 %
+     - ss_cold
+     - schematic
+   * - Wake-up to the first period within 0.5 %
+     - 200 ns
+     - 75.0 ns
+     - ss_cold
+     - schematic
+   * - VCO coverage, low end
+     - 5.15 GHz or below
+     - 4.938 GHz
+     - ss_hot
+     - schematic
+   * - VCO coverage, high end
+     - 5.35 GHz or above
+     - 5.621 GHz
+     - ff_hot
+     - schematic
+   * - VCO amplitude, differential peak
+     - 400 mV or more
+     - 856 mV
+     - ss_hot
+     - schematic
+   * - Standby current, PD high, every band code
+     - 2 uA
+     - 3.83 uA, not met
+     - ff_hot
+     - schematic
+   * - Active power, divide-by-16 at 5.25 GHz
+     - 12 mW
+     - 7.42 mW
+     - tt
+     - schematic
+   * - Model agreement at VCTRL 0.4 and 0.8 V
+     - 1 %
+     - 0.150 %
+     - ff_hot
+     - model against schematic, signoff sim of the model bench at commit 59b60d8
+   * - Phase noise at 1 MHz from 5.25 GHz (stretch)
+     - -102 dBc/Hz
+     - -109.9 dBc/Hz, an estimate
+     - tt
+     - schematic, .noise and Leeson fit
+   * - Quadrature phase error, 3 sigma of 20 samples (stretch)
+     - 3 deg
+     - -2.97 to 2.38 deg
+     - tt
+     - schematic
+   * - Counter testbench, failed checks
+     - 0
+     - 0
+     - none (Icarus)
+     - model, signoff sim of the counters bench at commit a5abeb1
+   * - Counter outputs unknown after reset
+     - 0
+     - 0
+     - none (Icarus)
+     - model, same run
+   * - Counter setup slack at 375 MHz, 5 % derate
+     - 0 ns or more
+     - 0.206 ns
+     - slow Liberty
+     - routed counters, signoff sim of the flow bench at commit 61ed67b
+   * - Counter hold slack, 5 % derate
+     - 0 ns or more
+     - 0.115 ns
+     - fast Liberty
+     - routed counters, same run
+   * - Counter routing violations
+     - 0
+     - 0
+     - 
+     - routed counters, same run
+
+The project adds the rows below, which guard the design choices behind the specification's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - View and run
+   * - Input margin, divide-by-15 at 6.2 GHz (stretch)
+     - miscount 0
+     - 0
+     - ss_hot
+     - schematic with floorplan wire loads
+   * - Core under mismatch, 5.6 GHz, MC = 1, four samples
+     - miscount 0
+     - 0
+     - ss_hot
+     - schematic with floorplan wire loads
+   * - Recovery from a selection forced to 0000 or 1111
+     - miscount 0
+     - 0
+     - tt
+     - schematic with floorplan wire loads
+   * - Division by 15 at 5.25 GHz on the drawn core (signoff/prescaler.toml)
+     - miscount 0
+     - 0
+     - tt
+     - extraction
+   * - VCO device voltage, start-up included
+     - 1.5 V
+     - 1.381 V
+     - ff_hot
+     - schematic
+   * - VCO device voltage, ff, 1.32 V, -40 C
+     - 1.5 V
+     - 1.381 V
+     - crossing
+     - schematic
+   * - VCO device voltage, ss, 1.32 V, -40 C
+     - 1.5 V
+     - 1.465 V
+     - crossing
+     - schematic
+   * - VCO coverage high end, ff, 1.32 V, -40 C
+     - 5.35 GHz or above
+     - 5.439 GHz
+     - crossing
+     - schematic
+   * - Model tuning gain per 0.2 V segment
+     - 25 %
+     - 13.6 %
+     - tt
+     - model against schematic, signoff sim of the model bench at commit 59b60d8
+   * - Model coverage, low end
+     - 5.15 GHz or below
+     - 4.894 GHz
+     - tt
+     - model, same run
+   * - Model coverage, high end
+     - 5.35 GHz or above
+     - 5.654 GHz
+     - tt
+     - model, same run
+
+
+4. Timing
 =========
 
-3.1 Reference Current at Wake-Up
+4.1 Reference Current at Wake-Up
 --------------------------------
 
 IREF must be within 10 % of its final value no later than 10 ns after PD falls. The wake-up time is counted from PD release with IREF returning at that latest time, so a chip that gates its reference with PD meets the wake-up row as long as its reference settles within the 10 ns.
 
-3.2 Modulus Control
+4.2 Modulus Control
 -------------------
 
-The counters change MC on the rising edge of FPRE. The selector takes MC during the last CK period of each FPRE period, and its step shortens the CK period that follows, so an MC value set after FPRE rising edge n first sets the length of FPRE period n + 1, the one that starts at edge n + 1. This latency of one FPRE period is the counters' MC_LATENCY parameter.
+The counters change MC on the rising edge of FPRE. The selector takes MC during the last CK period of each FPRE period, and its step shortens the CK period that follows, so an MC value set after FPRE rising edge n first sets the length of FPRE period n + 1, the one that starts at edge n + 1. This latency of one FPRE period is the counters' MC_LATENCY parameter, and the prescaler model carries the same latency.
 
 MC must be settled at the phase_sel pin within the window below after FPRE rises. The figures come from the core bench at ss_hot with a 5.6 GHz input, on the schematic of the selector that preceded the present one. They have not been measured again on the present selector, which takes MC at the same point, three input periods into the last CK period of each FPRE period, through no more gates.
 
@@ -80,17 +253,313 @@ MC must be settled at the phase_sel pin within the window below after FPRE rises
      - 1.65 ns
      - 1.80 ns
 
-The counters are budgeted at 1.2 ns from FPRE to MC on the slow Liberty, which leaves 0.45 ns. The macro bench models that path as a 1.2 ns delay. After the stock flow, MC settles 0.85 ns after FPRE rises at the counters' pin, on the slow Liberty with a 5 % derate and the extracted wiring (section 4).
+The counters are budgeted at 1.2 ns from FPRE to MC on the slow Liberty with a 5 % derate, which leaves 0.45 ns of the window. The flow's SDC holds MC to that budget, and after the stock flow MC settles 0.85 ns after FPRE rises at the counters' pin, on the slow Liberty with the extracted wiring (section 12). The macro bench models the path as a 1.2 ns delay.
 
-3.3 Ratio Inputs
+4.3 Ratio Inputs
 ----------------
 
-The counters take P and S at the FPRE edge that starts the last FPRE period of each output cycle, so a new ratio applies from the next output cycle on. After PD falls, the counters leave reset on the second FPRE edge and start a new output cycle.
+The counters take P and S at the FPRE edge that starts the last FPRE period of each output cycle, so a new ratio applies from the next output cycle on. After PD falls, the counters leave reset on the second FPRE edge and start a new output cycle. With P below 2 or S not below P, VALID is low and every FPRE period is a divide-by-16, so the output period is 16 max(P, 2) VCO periods.
 
 P and S may change just after an FDIV rising edge, as from a register clocked by FDIV, and must then be settled within 1.0 ns of that FPRE edge. They are not taken at that edge, so they carry no hold requirement. A ratio written this way applies exactly from the next output cycle, with no cycle of a mixed ratio in between.
 
-4. Counters
-===========
+5. VCO
+======
+
+The VCO is a complementary cross-coupled LC oscillator. Its NMOS pair is coupled to the tank through cap_cmim and biased from VBN, a replica of the pair at 5/12 IREF, so no tail device stacks under the pair. The tank inductor is a lumped model of Q 12 outside the drawn core. Two inversion-mode NMOS varactors are AC-coupled to the tank and biased at VBV, a diode-connected replica of the varactors above a resistor ladder, so the capacitance falls and the frequency rises as VCTRL rises. A 2-bit bank of switched cap_cmim pairs sets the band, with BAND 0 the highest.
+
+5.1 Bands
+---------
+
+The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corner, from the vco_tuning bench in the CI run of commit 2ab5e65. The band that holds 5.25 GHz and its neighbours overlap, so every frequency from 5.15 to 5.35 GHz is reached at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - BAND
+     - tt (GHz)
+     - ss_hot (GHz)
+     - ss_cold (GHz)
+     - ff_hot (GHz)
+   * - 0
+     - 5.364 to 5.654
+     - 5.497 to 5.822
+     - 5.431 to 5.683
+     - 5.291 to 5.621
+   * - 1
+     - 5.196 to 5.459
+     - 5.295 to 5.586
+     - 5.238 to 5.463
+     - 5.147 to 5.452
+   * - 2
+     - 5.036 to 5.277
+     - 5.104 to 5.367
+     - 5.056 to 5.259
+     - 5.009 to 5.291
+   * - 3
+     - 4.896 to 5.117
+     - 4.938 to 5.178
+     - 4.898 to 5.082
+     - 4.885 to 5.148
+
+5.2 Tuning Curves and Gain
+--------------------------
+
+The tuning curves below come from the model bench, whose transistor points are the markers and whose fitted model is the line (tools/plots.py, from signoff sim of the model bench at commit 59b60d8). The gain is largest at the bottom of the range and falls where the varactors leave inversion, a knee that follows VBV. At the slow corners VBV sits inside the range, so the slope over 0.8 to 1.0 V is several times smaller than at 0.2 V. The phase-noise bench measures 461 MHz/V at 5.25 GHz at tt.
+
+.. image:: images/tuning_curves.png
+   :width: 90 %
+
+The transistors' tuning gain of BAND 2, the band that holds 5.25 GHz at most corners, on each 0.2 V segment of VCTRL follows (MHz/V, same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 to 0.4 V
+     - 0.4 to 0.6 V
+     - 0.6 to 0.8 V
+     - 0.8 to 1.0 V
+   * - tt
+     - 441
+     - 383
+     - 308
+     - 70
+   * - ss_hot
+     - 501
+     - 473
+     - 301
+     - 64
+   * - ss_cold
+     - 443
+     - 397
+     - 202
+     - 15
+   * - ff_hot
+     - 343
+     - 440
+     - 397
+     - 241
+
+
+5.3 Amplitude and Device Voltage
+--------------------------------
+
+The least differential peak amplitude over band codes and VCTRL is 1061 mV at tt, 856 mV at ss_hot, 983 mV at ss_cold and 1059 mV at ff_hot, against 400 mV. The tank is voltage-limited at the fast corners, where more current only adds harmonics. The largest voltage across any VCO device, start-up included, is 1.381 V at ff_hot and 1.465 V at ss devices, 1.32 V and -40 C, against the 1.6 V rating of the sg13_lv devices and a 1.5 V design budget. The pair draws 2.11 mA at tt and 1.60 to 2.68 mA over the corners (core_ma of vco_tuning, the CI run of commit 2ab5e65).
+
+6. Prescaler
+============
+
+The prescaler divides the VCO by 4 in two CML stages, selects one of the four 25 %-duty phases at fin/4, and divides the selected phase by 4 in two TSPC stages. Holding the selection gives divide-by-16. In divide-by-15 mode the selector steps once in every FPRE period to the phase that leads by one input period, just after the selected phase falls. The new phase is then still low and stays low for two more input periods, so the selection changes with no glitch inside a window of two input periods.
+
+The selector's four select flip-flops drive the multiplexer directly, each clocked by the converter output that starts the phase two input periods later, never by CK, so a runt or missing CK pulse cannot stop it. The next selection is decoded a whole CK period ahead into a target register, which reloads from the Gray pointer in every period, so an upset selection lasts one period.
+
+The figures below come from the core and quad benches in the CI run of commit 2ab5e65 (signoff run of signoff/alnair.toml in a clean clone), on the schematic with the floorplan wire loads of the core at 0.2 fF/um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Value
+   * - Input range, divide-by-15 and 16 correct
+     - ss_hot, 400 mV differential peak sine, 4.5, 5.05 and 5.6 GHz
+     - miscount 0 in all six cases
+   * - Input margin, divide-by-15
+     - ss_hot, 6.2 GHz
+     - miscount 0, step margin 77 ps, least CK high 237 ps
+   * - Step margin at the top of the range
+     - ss_hot, 5.6 GHz, MC = 1
+     - 121 ps, least CK high 277 ps
+   * - Under mismatch, four fixed-seed samples
+     - ss_hot, 5.6 GHz, MC = 1
+     - miscount 0, least step margin 105 ps
+   * - Recovery from a selection forced to 0000 or 1111
+     - tt, 5.25 GHz, MC = 1
+     - miscount 0 from both
+   * - Quadrature phase error of div2_quad, 3 sigma over 20 samples
+     - tt, 5.6 GHz
+     - -2.97 to 2.38 deg, 20 of 20 samples complete
+
+On the extraction of the drawn core, the prescaler divides by 15 at 5.25 GHz at tt (signoff/prescaler.toml). At ss_hot the drawn selector is not yet at speed, so the input range is stated on the schematic and stands open in section 14.
+
+7. Standby and Wake-Up
+======================
+
+7.1 Standby
+-----------
+
+With PD high the bias mirror, the VCO footer, the varactor and band ladders and the CML tails are off, and every CMOS node of the selector, the TSPC stages and the counters is held at a rail. The standby bench feeds each block from its own supply and prints each block's share. At ff_hot the macro draws 3.83 uA at every band code against the specification's 2 uA, so the row is not met. The selector's leakage is most of it, as the table below shows (standby bench at ff_hot, BAND 0, in the CI run of commit 2ab5e65).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Standby current at ff_hot
+   * - phase_sel
+     - 2.87 uA
+   * - div2_full and div2_quad
+     - 0.50 uA
+   * - tspc_div2, both
+     - 0.22 uA
+   * - vco
+     - 0.13 uA
+   * - bias
+     - 0.12 uA
+   * - whole macro
+     - 3.83 uA
+
+At tt the macro draws 0.022 uA, at ss_hot 0.128 uA and at ss_cold 0.0017 uA. Three attempts to switch the selector's supply in standby are recorded in the design note Selector Leakage in Standby. The third met the row at 1.70 uA at every corner and crossing, but the header's 34 mV drop took the selector's top frequency at ss_hot from about 6.3 to below 5.9 GHz, which failed core_mismatch at 5.6 GHz, so it was taken out. The row stays open until a selector with margin on about 30 mV less supply is built.
+
+7.2 Wake-Up
+-----------
+
+The wake-up time runs from PD release to the end of the first divided period within 0.5 % of the ratio times the VCO period. It is the settling time before the counters start plus one output period. At P = 4 and S = 3 (ratio 63, one output period of 12 ns) the macro bench gives 53.5 ns at ff_hot, 59.5 ns at tt, 71.2 ns at ss_hot and 75.0 ns at ss_cold, against 200 ns. At ratio 1171 one output period alone is 223 ns at 5.25 GHz, so the first correct period of that ratio ends about 63 ns plus 223 ns, or about 290 ns, after PD release at ss_cold. The specification's row is stated and measured at P = 4 and S = 3.
+
+The plot below shows the VCO frequency, averaged over 16 periods, and the error of each divided period after PD release at ss_cold (tools/plots.py, from the macro bench run signoff sim signoff/alnair.toml macro --corner ss_cold at commit 2ab5e65). The VCO starts within about 30 ns, and the counters leave reset on the second FPRE edge.
+
+.. image:: images/wake_up.png
+   :width: 90 %
+
+8. Power
+========
+
+Divide-by-16 at 5.25 GHz at tt (VCTRL 0.44 V, BAND 2, in the CI run of commit 2ab5e65), the macro draws 7.42 mW against 12 mW. The VCO pair takes about 2.1 mA of it.
+
+9. Phase Noise
+==============
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise is an estimate. The phase_noise bench takes the tank's Q and noise factor from a .noise run at the carrier and fits Leeson's formula, and adds the FM from the noise on the varactor control voltage (its .noise density at 1 MHz on the mean varactor gate voltage less VCTRL, times the tuning gain from its own tuning runs). At tt and 5.25 GHz, in the CI run of commit 2ab5e65 the terms are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Value
+   * - tank Q, noise factor
+     - 7.17, 5.27
+   * - tank term at 1 MHz
+     - -114.1 dBc/Hz
+   * - control noise, tuning gain
+     - 7.77 nV/sqrt(Hz), 461 MHz/V
+   * - control-path term at 1 MHz
+     - -111.9 dBc/Hz
+   * - sum, the estimate
+     - -109.9 dBc/Hz
+
+The stretch row is -102 dBc/Hz. The bench's IREF source and the loop filter are noiseless, so their noise is not in the estimate.
+
+
+10. Layout
+==========
+
+The core (div2_full, div2_quad, phase_sel and both tspc_div2 stages) is drawn as one cell, prescaler, by layout/prescaler.py, which places the kit's PCells for each block and wires the blocks. It passes DRC and LVS in signoff/prescaler.toml and its extraction divides by 15 at 5.25 GHz at tt. The cell is 191.8 by 86.6 um (16617 um2, prescaler.area_um2 of the CI run of commit 2ab5e65), and the selector takes 99.8 by 83.5 um of it. The VCO, its inductor, the bias block and the counters are not drawn. The plot below is written by make gds (layout/prescaler.py) at the same commit.
+
+.. image:: images/prescaler_layout.png
+   :width: 90 %
+
+
+11. Model
+=========
+
+The real-number model (model/) runs in Icarus. vco_model gives each band's frequency as a function of VCTRL with the knee of the tuning curve, prescaler_model divides FVCO by 15 or 16 with the MC latency of one FPRE period, and rtl/counters.sv runs unchanged around them in alnair_model. The frequency of band b is
+
+.. code-block:: text
+
+   f(V) = f_top + K * ( r (V - V_k) - w ln(1 + exp((V_k - V) / w)) + w ln(1 + exp((V_k - S - V) / w)) )
+
+   w = n k T / q,   n = 2.1,   S = 0.85 V,   r = 0.022
+
+with f_top, K and V_k fitted for each band through the transistor frequencies at VCTRL 0.2, 0.6 and 1.0 V at the corner being run. The Alnair VCO Model document gives the fit and the bench. The fitted parameters at the four corners follow (signoff sim of the model bench at commit 59b60d8, the parameter file that each run wrote).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Parameter
+     - BAND 0
+     - BAND 1
+     - BAND 2
+     - BAND 3
+   * - tt
+     - f_top (GHz)
+     - 5.6521
+     - 5.4572
+     - 5.2739
+     - 5.1139
+   * - tt
+     - K (MHz/V)
+     - 478.9
+     - 439.8
+     - 405.6
+     - 377.3
+   * - tt
+     - V_k (V)
+     - 0.790
+     - 0.783
+     - 0.776
+     - 0.771
+   * - ss_hot
+     - f_top (GHz)
+     - 5.8137
+     - 5.5790
+     - 5.3593
+     - 5.1710
+   * - ss_hot
+     - K (MHz/V)
+     - 585.4
+     - 534.0
+     - 490.3
+     - 451.6
+   * - ss_hot
+     - V_k (V)
+     - 0.748
+     - 0.741
+     - 0.731
+     - 0.726
+   * - ss_cold
+     - f_top (GHz)
+     - 5.6588
+     - 5.4409
+     - 5.2391
+     - 5.0629
+   * - ss_cold
+     - K (MHz/V)
+     - 505.5
+     - 458.2
+     - 415.5
+     - 380.4
+   * - ss_cold
+     - V_k (V)
+     - 0.700
+     - 0.695
+     - 0.691
+     - 0.686
+   * - ff_hot
+     - f_top (GHz)
+     - 5.6561
+     - 5.4819
+     - 5.3165
+     - 5.1698
+   * - ff_hot
+     - K (MHz/V)
+     - 465.9
+     - 430.0
+     - 396.9
+     - 369.7
+   * - ff_hot
+     - V_k (V)
+     - 0.943
+     - 0.940
+     - 0.937
+     - 0.933
+
+The model agrees with the transistors within 0.112 % at tt, 0.014 % at ss_hot, 0.073 % at ss_cold and 0.150 % at ff_hot at VCTRL 0.4 and 0.8 V, and its gain on each 0.2 V segment within 13.6, 2.4, 4.6 and 11.7 %. A quadratic through the same points would miss the gain by up to 150 % at ss_cold. The transistor frequencies are taken 5 to 9 ns after start. At ss_cold the VCO still rises after that, and a 120 ns run ended about 1 % above them, so there the model lies about 1 % below the settled VCO (design note VCO Frequency Settling in Short Runs).
+
+make model runs the counter testbench around the model with the committed tt parameters and prints the ratio from exact VCO edge counts. At BAND 2 and VCTRL 0.6 V it counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4407 MHz from 5.2000 GHz.
+
+
+12. Counters
+============
 
 The counters are synthesised, placed and routed by the kit's stock OpenROAD flow at 375 MHz, timed on the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % early and late derate. The results below come from `signoff sim` of the flow bench on commit 61ed67b. Timing is taken on the extracted wiring with the clock tree propagated.
 
@@ -115,3 +584,131 @@ The counters are synthesised, placed and routed by the kit's stock OpenROAD flow
      - 4768 um2
 
 The self-checking testbench runs the counters unchanged inside the real-number model in Icarus, with the committed tt parameters of the VCO model. It counts VCO edges in every FPRE period and every output period, and checks each count exactly: S periods of 16 and P - S of 15, FDIV high for ceil(P/2) FPRE periods, and VALID through the cycle. Invalid requests (P < 2 or S >= P) must divide by 16 max(P, 2) with VALID low. The cases are P = 0, 1, 2, 3, 15, 16, 17, 78 and 255 with S = 0, S = P - 1 and S >= P, every S at every P up to 20, and ratio 1171 (P = 78, S = 1), each entered at a cycle end from the case before. The reset test samples MC, FDIV and VALID every 0.5 ns from PD assertion to the end, through a release and a second PD assertion in the middle of a cycle, and counts every unknown sample. On commit a5abeb1 the counters bench reports no failure and no unknown output, and `make model` counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4407 MHz from a 5.2000 GHz VCO (BAND 2, VCTRL 0.6 V).
+
+13. Verification
+================
+
+13.1 Benches
+------------
+
+Every figure of this datasheet comes from the benches below, which `signoff run signoff/alnair.toml` runs at the four corners unless the row names fewer. signoff/prescaler.toml holds the drawn core's DRC, LVS, extraction and one row at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Runs in CI
+   * - core
+     - prescaler at fin with a static MC, fed through 50 ohm from a sine
+     - input range, six cases at ss_hot; four mismatch samples and the 6.2 GHz stretch case at ss_hot
+   * - core_upset
+     - prescaler with the selection forced to 0000 and 1111
+     - two cases at tt
+   * - quad
+     - div2_full and div2_quad at 5.6 GHz
+     - 20 mismatch samples at tt
+   * - macro
+     - bias, VCO, prescaler, and the counters through d_cosim and Verilator, P = 4, S = 3, PD released at 10 ns
+     - one run per corner
+   * - vco_tuning
+     - bias and VCO loaded by div2_full, every band at VCTRL 0.2, 0.6 and 1.0 V
+     - 12 transients per corner
+   * - standby
+     - bias, VCO and prescaler with PD high, each block on its own supply
+     - four band codes per corner
+   * - power
+     - the macro dividing by 16 at 5.25 GHz
+     - one run at tt
+   * - phase_noise
+     - VCO .noise at the carrier and on the varactor control voltage, Leeson fit and FM term
+     - one run at tt
+   * - model
+     - VCO transistors at five VCTRL values in every band, the fit, and the model in Icarus
+     - 20 transients per corner
+   * - counters
+     - self-checking counter testbench and reset test around the model in Icarus
+     - once
+   * - flow
+     - stock OpenROAD flow on the counters
+     - once
+
+13.2 Crossings
+--------------
+
+The Alnair Crossing Runs, written by `make crossings` at commit 2ab5e65, run each block's shortest bench at slow and cold devices at 1.32 V, fast and hot devices at 1.08 V, fast and cold devices at 1.32 V, and the two crossings of transistors against passives (ss devices with bcs resistors and capacitors, ff devices with wcs). Every row holds at every crossing except standby, which misses at 3.25 uA with fast devices at 1.08 V and 3.83 uA with fast devices and wcs passives, as at ff_hot. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C. Three crossing cases are kept as rows in CI: the device voltage at both cold, high-supply crossings and the coverage top with fast devices at 1.32 V and -40 C.
+
+13.3 Mismatch
+-------------
+
+The core runs four fixed-seed mismatch samples at ss_hot and 5.6 GHz with MC = 1, and the quad bench runs 20 at tt. The model's agreement and the crossings are judged without mismatch.
+
+13.4 Start-Up and Feedback
+--------------------------
+
+No block of the macro contains a feedback amplifier, so there is no loop whose phase margin would need a stability run. The blocks that are self-biased or hold a regenerative loop are listed below with the run that shows their start-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Loop or bias
+     - Start-up shown by
+   * - VCO
+     - cross-coupled pairs, a positive-feedback oscillator biased from VBN
+     - wake at every corner (macro bench), the VCO running within about 30 ns of PD release at ss_cold, and amp_min_mv of vco_tuning at every corner
+   * - converter threshold replica in phase_sel
+     - a self-biased inverter with input and output joined, setting VTRIP
+     - wake at every corner; the converters are ready about 8 ns after release (design note Converter Threshold Settling at ss_cold)
+   * - div2_full and div2_quad
+     - CML latches in a divide-by-2 loop
+     - wake at every corner, and the quad bench, whose 20 samples start from PD at tt
+   * - bias
+     - a mirror from IREF with a diode-connected varactor replica for VBV, not self-biased
+     - wake at every corner, with IREF returning 10 ns after PD release
+
+13.5 Planted Faults
+-------------------
+
+Each planted fault is a patch that `signoff run` applies to a copy of the project, and each must fail the row named below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Fails
+   * - selector steps to the lagging phase (divide-by-17)
+     - tests/faults/step_lagging.patch
+     - selection_upset
+   * - MSB band switch driven from BAND[0]
+     - tests/faults/band_msb_from_lsb.patch
+     - vco_coverage_low, vco_coverage_high and the model's coverage low end
+   * - one via missing on the Q1 net of the drawn core
+     - tests/faults/q1_via_missing.patch
+     - LVS of the prescaler
+   * - S - 1 loaded into the swallow counter
+     - tests/faults/counter_swallow.patch
+     - counter_bench
+
+The selector and band faults were caught in the CI run of commit 2ab5e65, and the via fault in its run of signoff/prescaler.toml. The model's band fault and the counter fault were checked by applying each patch to a copy and running its bench (the band fault at tt with the model bench at commit c4c362e, where both model coverage ends read 5.25 GHz, and the counter fault with the counters bench, which then counts 4694 failed checks and a ratio of 1170), not yet through the faults check of a whole signoff run.
+
+14. Open Items
+==============
+
+The items below are not met or not built, and each stands in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - Standby current at ff_hot
+     - 3.83 uA against 2 uA, with 2.87 uA in the selector; three attempts with a switched selector supply are recorded in the design note Selector Leakage in Standby, and the row stays open
+   * - Standby at the crossings
+     - 3.25 uA with fast devices at 1.08 V and 125 C, 3.83 uA with fast devices and wcs passives, for the same reason
+   * - Input range on the extracted core
+     - the drawn selector is not at speed at ss_hot, so input_range and the macro's benches run on the schematic with floorplan wire loads (design note Drawn Selector Over Its Wiring Budget)
+   * - VCO frequency settling at ss_cold
+     - the frequency still rises about 1 % over 100 ns after start at ss_cold, so the model and vco_tuning read about 1 % low there; the cause has not been found
+
