@@ -31,7 +31,7 @@ The table below compares single samples, run as decks from signoff's run folders
      - -2.329 deg
      - -1.126 deg
 
-The first and third columns are signoff sim of the quad bench at tt (``signoff sim signoff/alnair.toml quad --corner tt``) on the trees of commits 488a578 and 0a1d5f3, whose quad decks and cells are those of 2ab5e65. Both runs repeat the CI spreads to the quoted digits. Over the 20 seeds the two sets of phase errors correlate by 0.19.
+The columns headed by a bare commit are signoff sim of the quad bench at tt (``signoff sim signoff/alnair.toml quad --corner tt``) on the trees of commits 488a578 and 0a1d5f3, whose quad deck and cells are those of 2ab5e65. The other two are ngspice on the run folders of those runs, with the bias edited as headed. Both runs repeat the CI spreads to the quoted digits. Over the 20 seeds the two sets of phase errors correlate by 0.19.
 
 A run of 100 samples on commit 0a1d5f3 (the same command with ``--samples 100``) gives a mean of -0.16 deg and a standard deviation of 0.82 deg, so 3 sigma spans -2.63 to 2.31 deg. The five blocks of 20 seeds in that run give the spreads below. The 20 samples of commit 488a578 had a standard deviation of 0.58 deg. Twenty draws from a standard deviation of 0.82 deg come out that low in about 4 % of sets, so the earlier figure was the narrow one and the present figure is close to the true spread.
 
