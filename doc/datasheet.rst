@@ -378,7 +378,7 @@ The figures below come from the core and quad benches in the CI run of commit 2a
      - miscount 0 from both
    * - Quadrature phase error of div2_quad, 3 sigma over 20 samples
      - tt, 5.6 GHz
-     - -2.97 to 2.38 deg, 20 of 20 samples complete
+     - -2.97 to 2.38 deg, 20 of 20 samples complete; -2.63 to 2.31 deg over 100 samples (signoff sim of the quad bench at commit 0a1d5f3)
 
 On the extraction of the drawn core, the prescaler divides by 15 at 5.25 GHz at tt (signoff/prescaler.toml). At ss_hot the drawn selector is not yet at speed, so the input range is stated on the schematic and stands open in section 14.
 
@@ -641,7 +641,7 @@ The Alnair Crossing Runs, written by `make crossings` at commit 2ab5e65, run eac
 13.3 Mismatch
 -------------
 
-The core runs four fixed-seed mismatch samples at ss_hot and 5.6 GHz with MC = 1, and the quad bench runs 20 at tt. The model's agreement and the crossings are judged without mismatch.
+The core runs four fixed-seed mismatch samples at ss_hot and 5.6 GHz with MC = 1, and the quad bench runs 20 at tt. ngspice draws every mismatch value of a sample from one stream in netlist order, and the bias block comes first in both benches, so a device added to the bias re-draws the samples of the dividers (design note Quadrature Spread After the Varactor Bias Change). The quad spread over 100 samples is -2.63 to 2.31 deg, with the threshold difference of the div2_quad clock tails behind about 64 % of the variance. The model's agreement and the crossings are judged without mismatch.
 
 13.4 Start-Up and Feedback
 --------------------------

@@ -129,7 +129,7 @@ The schematic macro was read device by device and its benches were run again in 
      - 5 of 20 quad samples stopped in the transient operating point and the bench cut runs at 3 minutes.
      - medium
      - The bench now holds the selector's PD high through the operating point, so every flip-flop starts reset and no converter sits at its trip point (design note on the quad bench start). The time cut is gone.
-     - quadrature_error over 20 samples; met: 20 of 20 complete, 3 sigma from -1.81 to 1.70 deg
+     - quadrature_error over 20 samples; met: 20 of 20 complete, 3 sigma from -2.97 to 2.38 deg in the CI run of commit 2ab5e65 (-1.81 to 1.70 deg at commit 488a578, before one more bias resistor moved every draw of the mismatch stream; design note Quadrature Spread After the Varactor Bias Change). A 100-sample run at commit 0a1d5f3 gives -2.63 to 2.31 deg
    * - L3
      - At ff, 1.32 V, -40 C the largest device voltage is 1.577 V and the coverage top 5.379 GHz.
      - high
