@@ -179,7 +179,7 @@ The revised plan was read once more before the core was drawn. The findings and 
      - With 4 fF on the multiplexer nodes and 5 fF on CK the old selector gave no CK pulse at MC = 1, and its estimates sat below the 0.2 fF/um of neighbours at minimum spacing.
      - high
      - The schematic carries wire loads from the selector floorplan at 0.2 fF/um, with the multiplexer beside the converters, and the selector was rebuilt to hold 6.2 GHz with them.
-     - input_margin and input_range as in L1, met on the schematic. The drawn selector misses the budget 2 to 8 times on its fast nets (1181 fF against 219 fF), and its extraction gives no CK pulse at ss_hot and 5.6 GHz; open, listed as drawn_core_whole in signoff/pending
+     - input_margin and input_range as in L1, met on the schematic. The drawn selector misses the budget 2 to 8 times on its fast nets (1181 fF against 219 fF), and its extraction gives no CK pulse at ss_hot and 5.6 GHz. A compact redraw in tiles and a trial with the step gates in one row still miss every period at 5.6 GHz on their extractions, because the flip-flop tiles carry 8 to 16 fF on their inner nets (design note Drawn Selector Over Its Wiring Budget); open, listed as drawn_core_whole in signoff/pending
    * - V2
      - A switched selector rail alone cannot reach the standby budget.
      - high
