@@ -1,8 +1,53 @@
 VCO Frequency Settling in Short Runs
 ====================================
 
-At ss_cold the VCO frequency is still rising long after the tank amplitude has settled, which it does within 2 ns. A 120 ns scratch run of BAND 0 at VCTRL 1.0 V gave 5.656 GHz in its first 6 ns, 5.694 GHz at 24 to 30 ns and 5.722 GHz at 114 to 120 ns. VBN fell from 0.78 to 0.745 V over the same time, and the frequency follows it with a time constant of about 26 ns. At tt the rise after 9 ns is 0.1 %, and at ff_hot the frequency falls by 0.5 % over 60 ns (BAND 3, VCTRL 0.2 V).
+The pair gates of the VCO take their bias from VBN through XRN1 and XRN2, and VBN comes from the replica (XMR, XRR and XRS) through XRBN. Once the VCO runs, no DC current flows in these resistors and VBN sits at the replica's operating point. At ss_cold the frequency nevertheless kept rising for about 100 ns after the tank amplitude had settled, and at ff_hot it fell.
 
-Scratch runs with VBN, the replica node, the pair gates, the varactor gates, the band-switch nodes, VM, VBV and VCV started at their values at 120 ns (.ic) settled no faster. VBN was back at 0.78 V within 2 ns and fell again as before. Over a 40 ns run the drop across the replica's source resistor fell by 13 %, so the replica gives up a growing part of its current to a sink on VBN. That sink has not been found.
+The figures below come from scratch runs of the vco_tuning deck at commit 0a1d5f3, with zero-volt sources in series with the bias and pair devices and the run stretched to 40 or 120 ns. Each window average spans whole periods.
 
-This is not fixed. The model bench fits and checks the model in the same 5 to 9 ns window, so its rows compare like with like, but at ss_cold the model lies 1.0 % (1.0 V) to 1.3 % (0.2 V) below the frequency at 120 ns. vco_tuning takes its frequencies at 13.6 to 22.7 ns, 0.7 to 0.8 % below it on the same runs, so its coverage ends at ss_cold are low by about that much. Runs long enough to settle would take about ten times the model bench's CPU time.
+1. Cause
+--------
+
+Nothing sinks current from VBN. Every run of the tuning deck starts from an operating point with the tank at rest, and the tank's mean voltage at rest is not its mean voltage while it swings. When the oscillation builds up, within 2 ns, the tank's mean steps, and XCN1 and XCN2 carry the step onto the pair gates. The gates then discharge through XRN1 and XRN2 into VBN, and the whole network can return to its operating point only through the replica. The replica's resistance is the 1/gm of XMR plus XRR, 11 kohm at ss_cold (VBNR fell 28 mV while the replica current fell 2.5 uA). Against the 2.3 pF on the network (XCN1, XCN2, the pair gates and XCBN) this gives the 26 ns time constant.
+
+The step for each corner is given in the following table, at the point that sets a coverage end. The settled frequency is taken at 114 to 120 ns (36 to 40 ns at tt).
+
+=======  =============  ===============  ==================  =========  ============  ============  ==========
+Corner   Point          Tank mean, rest  Tank mean, running  VBN, rest  VBN, extreme  f, 4 to 8 ns  f, settled
+=======  =============  ===============  ==================  =========  ============  ============  ==========
+tt       BAND 0, 1.0 V  0.695 V          0.703 V             0.677 V    0.680 V       5.654 GHz     5.653 GHz
+ss_cold  BAND 0, 1.0 V  0.489 V          0.588 V             0.745 V    0.789 V       5.660 GHz     5.722 GHz
+ff_hot   BAND 3, 0.2 V  0.930 V          0.856 V             0.590 V    0.553 V       4.899 GHz     4.872 GHz
+=======  =============  ===============  ==================  =========  ============  ============  ==========
+
+At ss_cold the replica carried 21.4 uA at 3 to 4 ns against the 17.5 uA that XMP4 delivers, and the excess drained away as VBN fell. This is the 13 % fall of the drop across XRR seen earlier. VBN returns to its operating-point value (0.7445 V at rest, 0.7454 V at 114 to 120 ns). The earlier runs that started VBN, the gates and the other slow nodes at their 120 ns values (.ic) started the tank at rest as well, so the same step charged the gates again.
+
+The zero-volt sources ruled out the other paths. XHLP, XDR and XDBN carry under 20 nA, the substrate terminals of the resistors carry only charging current, and once settled no DC current flows into the pair gates. The varactor gates see the same step through XCV1 and XCV2, but VBV is driven through the 2.2 kohm of XRV2 and returns with a time constant of about 6 ns.
+
+A bench-only hold confirmed the cause. Switches held VBN, VBV, the pair gates, the varactor gates and the band-switch nodes at their operating-point values (50 ohm on VBN and VBV, 300 ohm elsewhere) and opened at 3 ns. At ss_cold the frequency was then 5.7196 GHz at 4 to 6 ns and 5.7223 GHz at 38 to 40 ns. At ff_hot the tank starts more slowly, the hold held its amplitude at 0.75 V instead of 1.04 V, and the step came after release. A softer hold (1.5 kohm on the gates, released at 6 ns) left 0.1 % at ff_hot and 0.2 % at ss_cold.
+
+2. Effect
+---------
+
+The chip meets its wake time. In the macro bench at ss_cold (signoff sim at commit 0a1d5f3) wake is 75 ns, and the tank frequency still rises from 5.218 GHz at 50 to 60 ns to 5.264 GHz at 130 to 140 ns, a drift of 0.9 % that the loop must track.
+
+vco_tuning measures 13.6 to 22.7 ns after start. The following table compares its coverage ends at commit 0a1d5f3 (signoff sim at ss_cold, ss_hot, ff_hot and the fast, cold crossing) with the same points run to 120 ns.
+
+=======================  ==============  ===============  ==============  ========
+Row                      Point           vco_tuning       Settled         Error
+=======================  ==============  ===============  ==============  ========
+cover low, ss_cold       BAND 3, 0.2 V   4.898 GHz        4.933 GHz       -0.7 %
+cover low, ss_hot        BAND 3, 0.2 V   4.938 GHz        4.952 GHz       -0.3 %
+cover high, ss_cold      BAND 0, 1.0 V   5.683 GHz        5.722 GHz       -0.7 %
+cover high, ff_hot       BAND 0, 1.0 V   5.621 GHz        5.593 GHz       +0.5 %
+cover high, fast cold    BAND 0, 1.0 V   5.439 GHz        5.418 GHz       +0.4 %
+=======================  ==============  ===============  ==============  ========
+
+Two of the errors favour the row, because the low end is read low at the slow corners and the high end is read high at the fast ones. Every settled value still meets its limit, the closest being 5.418 GHz against 5.35 GHz at the fast, cold crossing. The model bench fits and checks in the same 5 to 9 ns window, so its rows compare like with like, but at ss_cold its model lies about 1 % below the settled frequency.
+
+3. Fix
+------
+
+No change was made to the circuit. The time constant is the replica's resistance times the coupling capacitors, and both are set elsewhere. XCN1 and XCN2 set the gate swing, and XRR copies the pair's source resistor. In scratch runs at ss_cold a replica four times as large (XMP4 of 20 fingers, 56 uA more) only halved the time constant to 12 ns, because XRN1 and XRN2 then set the pace. Eight times the replica with XRN1 and XRN2 halved gave 7 ns, and still read 0.6 % low at 4 to 8 ns, with the varactor bias settling at the same rate. Each adds current, a larger replica changes the balance between XHLP and the replica at wake, and smaller gate resistors load the tank. None of this is worth it for a drift that fails no row.
+
+The benches can instead start from the running state, by a hold released once the tank has settled, or run long enough to settle at the corners that set the coverage ends. A hold must not load the tank, and the form tried here does not serve ff_hot.
