@@ -50,4 +50,4 @@ Two of the errors favour the row, because the low end is read low at the slow co
 
 No change was made to the circuit. The time constant is the replica's resistance times the coupling capacitors, and both are set elsewhere. XCN1 and XCN2 set the gate swing, and XRR copies the pair's source resistor. In scratch runs at ss_cold a replica four times as large (XMP4 of 20 fingers, 56 uA more) only halved the time constant to 12 ns, because XRN1 and XRN2 then set the pace. Eight times the replica with XRN1 and XRN2 halved gave 7 ns, and still read 0.6 % low at 4 to 8 ns, with the varactor bias settling at the same rate. Each adds current, a larger replica changes the balance between XHLP and the replica at wake, and smaller gate resistors load the tank. None of this is worth it for a drift that fails no row.
 
-The benches can instead start from the running state, by a hold released once the tank has settled, or run long enough to settle at the corners that set the coverage ends. A hold must not load the tank, and the form tried here does not serve ff_hot.
+The benches can instead start from the running state. VBN and VBV run at their operating-point values, and both are AC grounds for the tank, so a bench can hold them there through its own switches and release them once the gates have drained through XRN1 and XRN2. In scratch runs with VBN and VBV held through 50 ohm until 25 ns, the frequency at 27 to 36 ns was 5.7217 to 5.7220 GHz at ss_cold (BAND 0, 1.0 V) and 4.8716 GHz at ff_hot (BAND 3, 0.2 V), against 5.7221 and 4.8717 GHz at 114 to 120 ns without the hold. Released at 12 ns the same hold left 0.2 % at ss_cold, where the gates drain with a time constant of about 8 ns. Holding the pair gates or the varactor gates as well loads the tank and does not serve ff_hot.
