@@ -18,7 +18,7 @@ TARGET_GHZ = 5.25
 
 # Periods are counted at the lowest frequency a band can reach.
 F_FLOOR_HZ = 4.4e9
-SETTLE_PERIODS = 60
+SETTLE_PERIODS = 120
 WINDOW_PERIODS = 40
 MIN_EDGES = 30
 STEPS_PER_PERIOD = 40
@@ -43,6 +43,13 @@ DEVICES = {
 }
 
 
+# The tank's mean steps as the oscillation builds up, and the pair coupling
+# capacitors carry the step onto VBN, which then drains through the replica
+# in about 26 ns at ss_cold. VBN and VBV are held at their operating point
+# until the pair gates have drained through their resistors.
+HOLD_S = 25e-9
+
+
 class BenchError(Exception):
     pass
 
@@ -50,6 +57,19 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+
+def hold_text(release):
+    """Bench switches that keep VBN and VBV at their operating point until release."""
+    lines = [".model hold_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e13)",
+             f"VHOLD hold 0 pwl(0 1 {release:.4e} 1 {release + 1e-10:.4e} 0)"]
+    for name, node in (("BN", "vbn"), ("BV", "vbv")):
+        lines += [f"RS{name}  {node}  {node}_op  1meg",
+                  f"CS{name}  {node}_op  0  1u",
+                  f"EH{name}  {node}_drv  0  {node}_op  0  1",
+                  f"RH{name}  {node}_drv  {node}_sw  50",
+                  f"SH{name}  {node}_sw  {node}  hold  0  hold_switch"]
+    return "\n".join(lines)
+
 
 def deck_text(header, netlist, band, vctrl, wave):
     period = 1.0 / F_FLOOR_HZ
@@ -91,6 +111,9 @@ XWBN  vbn  0 cparasitic c=10f
 XWBV  vbv  0 cparasitic c=10f
 XWC1  vbc1 0 cparasitic c=10f
 XWVM  vm   0 cparasitic c=10f
+
+* ---- Start-up hold of the bias rails ----
+{hold_text(HOLD_S)}
 
 * A symmetric netlist has no noise to start from: a 100 ps pulse kicks the
 * tank, and the divider starts from one valid state.
