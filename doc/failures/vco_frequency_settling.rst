@@ -31,23 +31,23 @@ A bench-only hold confirmed the cause. Switches held VBN, VBV, the pair gates, t
 
 The chip meets its wake time. In the macro bench at ss_cold (signoff sim at commit 0a1d5f3) wake is 75 ns, and the tank frequency still rises from 5.218 GHz at 50 to 60 ns to 5.264 GHz at 130 to 140 ns, a drift of 0.9 % that the loop must track.
 
-vco_tuning measures 13.6 to 22.7 ns after start. The following table compares its coverage ends at commit 0a1d5f3 (signoff sim at ss_cold, ss_hot, ff_hot and the fast, cold crossing) with the same points run to 120 ns.
+vco_tuning measured 13.6 to 22.7 ns after start. The following table compares its coverage ends at commit 0a1d5f3 (signoff sim at ss_cold, ss_hot, ff_hot and the fast, cold crossing) with the same points run to 120 ns, and with vco_tuning at commit 5687aa6, which holds the bias rails as described in section 3.
 
-=======================  ==============  ===============  ==============  ========
-Row                      Point           vco_tuning       Settled         Error
-=======================  ==============  ===============  ==============  ========
-cover low, ss_cold       BAND 3, 0.2 V   4.898 GHz        4.933 GHz       -0.7 %
-cover low, ss_hot        BAND 3, 0.2 V   4.938 GHz        4.952 GHz       -0.3 %
-cover high, ss_cold      BAND 0, 1.0 V   5.683 GHz        5.722 GHz       -0.7 %
-cover high, ff_hot       BAND 0, 1.0 V   5.621 GHz        5.593 GHz       +0.5 %
-cover high, fast cold    BAND 0, 1.0 V   5.439 GHz        5.418 GHz       +0.4 %
-=======================  ==============  ===============  ==============  ========
+=====================  =============  ==========  =============  =============
+Row                    Point          At 0a1d5f3  Run to 120 ns  With the hold
+=====================  =============  ==========  =============  =============
+cover low, ss_cold     BAND 3, 0.2 V  4.898 GHz   4.933 GHz      4.933 GHz
+cover low, ss_hot      BAND 3, 0.2 V  4.938 GHz   4.952 GHz      4.952 GHz
+cover high, ss_cold    BAND 0, 1.0 V  5.683 GHz   5.722 GHz      5.722 GHz
+cover high, ff_hot     BAND 0, 1.0 V  5.621 GHz   5.593 GHz      5.593 GHz
+cover high, fast cold  BAND 0, 1.0 V  5.439 GHz   5.418 GHz      5.418 GHz
+=====================  =============  ==========  =============  =============
 
-Two of the errors favour the row, because the low end is read low at the slow corners and the high end is read high at the fast ones. Every settled value still meets its limit, the closest being 5.418 GHz against 5.35 GHz at the fast, cold crossing. The model bench fits and checks in the same 5 to 9 ns window, so its rows compare like with like, but at ss_cold its model lies about 1 % below the settled frequency.
+At 0a1d5f3 two of the errors favoured their rows, because the low end was read 0.7 % low at ss_cold and the high end 0.4 to 0.5 % high at the fast corners. Every settled value still meets its limit, the closest being 5.418 GHz against 5.35 GHz at the fast, cold crossing. The model bench fitted and checked in a 5 to 9 ns window, so its rows compared like with like, but at ss_cold its model lay about 1 % below the settled frequency.
 
 3. Fix
 ------
 
 No change was made to the circuit. The time constant is the replica's resistance times the coupling capacitors, and both are set elsewhere. XCN1 and XCN2 set the gate swing, and XRR copies the pair's source resistor. In scratch runs at ss_cold a replica four times as large (XMP4 of 20 fingers, 56 uA more) only halved the time constant to 12 ns, because XRN1 and XRN2 then set the pace. Eight times the replica with XRN1 and XRN2 halved gave 7 ns, and still read 0.6 % low at 4 to 8 ns, with the varactor bias settling at the same rate. Each adds current, a larger replica changes the balance between XHLP and the replica at wake, and smaller gate resistors load the tank. None of this is worth it for a drift that fails no row.
 
-The benches can instead start from the running state. VBN and VBV run at their operating-point values, and both are AC grounds for the tank, so a bench can hold them there through its own switches and release them once the gates have drained through XRN1 and XRN2. In scratch runs with VBN and VBV held through 50 ohm until 25 ns, the frequency at 27 to 36 ns was 5.7217 to 5.7220 GHz at ss_cold (BAND 0, 1.0 V) and 4.8716 GHz at ff_hot (BAND 3, 0.2 V), against 5.7221 and 4.8717 GHz at 114 to 120 ns without the hold. Released at 12 ns the same hold left 0.2 % at ss_cold, where the gates drain with a time constant of about 8 ns. Holding the pair gates or the varactor gates as well loads the tank and does not serve ff_hot.
+The benches now start from the running state instead. VBN and VBV run at their operating-point values and are AC grounds for the tank, so vco_tuning holds them there through bench switches (50 ohm) until 25 ns, while the pair gates drain through XRN1 and XRN2, and measures from 27.3 ns. Its runs grow from 22.7 to 36.4 ns. The model bench takes the same hold and fits and checks at 27 to 31 ns, in runs of 31 ns instead of 9 ns. With the hold released at 12 ns, 0.2 % was left at ss_cold, where the gates drain with a time constant of about 8 ns. Holding the pair gates or the varactor gates as well loads the tank and does not serve ff_hot.
