@@ -50,8 +50,8 @@ At 0a1d5f3 two of the errors favoured their rows, because the low end was read 0
 
 No change was made to the circuit. The time constant is the replica's resistance times the coupling capacitors, and both are set elsewhere. XCN1 and XCN2 set the gate swing, and XRR copies the pair's source resistor. In scratch runs at ss_cold a replica four times as large (XMP4 of 20 fingers, 56 uA more) only halved the time constant to 12 ns, because XRN1 and XRN2 then set the pace. Eight times the replica with XRN1 and XRN2 halved gave 7 ns, and still read 0.6 % low at 4 to 8 ns, with the varactor bias settling at the same rate. Each adds current, a larger replica changes the balance between XHLP and the replica at wake, and smaller gate resistors load the tank. None of this is worth it for a drift that fails no row.
 
-The benches now start from the running state instead. VBN and VBV run at their operating-point values and are AC grounds for the tank, so vco_tuning holds them there through bench switches (50 ohm) until 25 ns, while the pair gates drain through XRN1 and XRN2, and measures from 27.3 ns. Its runs grow from 22.7 to 36.4 ns. phase_noise tunes through the same runs and gives -109.9 dBc/Hz at tt on commit 5687aa6. With the hold released at 12 ns, 0.2 % was left at ss_cold, where the gates drain with a time constant of about 8 ns. Holding the pair gates or the varactor gates as well loads the tank and does not serve ff_hot.
+vco_tuning now starts from the running state instead. VBN and VBV run at their operating-point values and are AC grounds for the tank, so vco_tuning holds them there through bench switches (50 ohm) until 25 ns, while the pair gates drain through XRN1 and XRN2, and measures from 27.3 ns. Its runs grow from 22.7 to 36.4 ns. phase_noise tunes through the same runs and gives -109.9 dBc/Hz at tt on commit 5687aa6. With the hold released at 12 ns, 0.2 % was left at ss_cold, where the gates drain with a time constant of about 8 ns. Holding the pair gates or the varactor gates as well loads the tank and does not serve ff_hot.
 
-The planted band fault leaves a narrower hole with the hold. At ff_hot BAND 0 now starts 20 MHz above 5.25 GHz (5.2696 GHz), where it started 41 MHz above before, and BAND 0 is the same with the fault planted.
+The planted band fault leaves a narrower hole with the hold. At ff_hot BAND 0 now starts 20 MHz above 5.25 GHz (5.2696 GHz), where it started 41 MHz above before. The fault leaves BAND 0 as it is, and with the fault planted vco_tuning at ff_hot still misses both coverage rows (see Band Fault Hole Too Narrow).
 
 The model bench keeps its 5 to 9 ns window. The same hold tried in it, with the fit and check at 27 to 31 ns (signoff sim of the model bench at the four corners, not committed), met model_agreement everywhere (0.15 % at worst) and model_gain at tt (13.1 %), ss_cold (7.6 %) and ff_hot (12.4 %). At ss_hot model_gain read 31.5 % against the limit of 25 %, on the 0.8 to 1.0 V segment of BAND 2. The settled curve flattens there more than the fixed shape (EDGE_SLOPE, SPAN_V and RESIDUAL) allows, so that shape must be fitted again before the model bench can take the hold.
