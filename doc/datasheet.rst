@@ -94,19 +94,19 @@ Every row of the specification is listed below with its limit and the worst figu
      - schematic
    * - VCO coverage, low end
      - 5.15 GHz or below
-     - 4.938 GHz
+     - 4.952 GHz
      - ss_hot
-     - schematic
+     - schematic, signoff sim of vco_tuning at commit 7572fab
    * - VCO coverage, high end
      - 5.35 GHz or above
-     - 5.621 GHz
+     - 5.593 GHz
      - ff_hot
-     - schematic
+     - schematic, signoff sim of vco_tuning at commit 7572fab
    * - VCO amplitude, differential peak
      - 400 mV or more
-     - 856 mV
+     - 852 mV
      - ss_hot
-     - schematic
+     - schematic, signoff sim of vco_tuning at commit 7572fab
    * - Standby current, PD high, every band code
      - 2 uA
      - 3.83 uA, not met
@@ -190,24 +190,24 @@ The project adds the rows below, which guard the design choices behind the speci
      - extraction
    * - VCO device voltage, start-up included
      - 1.5 V
-     - 1.381 V
+     - 1.378 V
      - ff_hot
-     - schematic
+     - schematic, signoff sim of vco_tuning at commit 7572fab
    * - VCO device voltage, ff, 1.32 V, -40 C
      - 1.5 V
-     - 1.381 V
+     - 1.380 V
      - crossing
-     - schematic
+     - schematic, same run
    * - VCO device voltage, ss, 1.32 V, -40 C
      - 1.5 V
-     - 1.465 V
+     - 1.462 V
      - crossing
-     - schematic
+     - schematic, same run
    * - VCO coverage high end, ff, 1.32 V, -40 C
      - 5.35 GHz or above
-     - 5.439 GHz
+     - 5.418 GHz
      - crossing
-     - schematic
+     - schematic, same run
    * - Model tuning gain per 0.2 V segment
      - 25 %
      - 13.6 %
@@ -270,7 +270,7 @@ The VCO is a complementary cross-coupled LC oscillator. Its NMOS pair is coupled
 5.1 Bands
 ---------
 
-The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corner, from the vco_tuning bench in the CI run of commit 2ab5e65. The band that holds 5.25 GHz and its neighbours overlap, so every frequency from 5.15 to 5.35 GHz is reached at every corner.
+The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corner, from the vco_tuning bench (signoff sim of vco_tuning at commit 7572fab). The bench holds VBN and VBV at their operating point for the first 25 ns, so it reads the settled VCO (design note VCO Frequency Settling in Short Runs). The band that holds 5.25 GHz and its neighbours overlap, so every frequency from 5.15 to 5.35 GHz is reached at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -281,25 +281,25 @@ The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corne
      - ss_cold (GHz)
      - ff_hot (GHz)
    * - 0
-     - 5.364 to 5.654
-     - 5.497 to 5.822
-     - 5.431 to 5.683
-     - 5.291 to 5.621
+     - 5.365 to 5.654
+     - 5.512 to 5.833
+     - 5.473 to 5.722
+     - 5.270 to 5.593
    * - 1
-     - 5.196 to 5.459
-     - 5.295 to 5.586
-     - 5.238 to 5.463
-     - 5.147 to 5.452
+     - 5.198 to 5.460
+     - 5.310 to 5.598
+     - 5.277 to 5.499
+     - 5.129 to 5.427
    * - 2
-     - 5.036 to 5.277
-     - 5.104 to 5.367
-     - 5.056 to 5.259
-     - 5.009 to 5.291
+     - 5.040 to 5.279
+     - 5.119 to 5.378
+     - 5.093 to 5.292
+     - 4.993 to 5.270
    * - 3
-     - 4.896 to 5.117
-     - 4.938 to 5.178
-     - 4.898 to 5.082
-     - 4.885 to 5.148
+     - 4.900 to 5.120
+     - 4.952 to 5.189
+     - 4.933 to 5.112
+     - 4.872 to 5.130
 
 5.2 Tuning Curves and Gain
 --------------------------
@@ -344,7 +344,9 @@ The transistors' tuning gain of BAND 2, the band that holds 5.25 GHz at most cor
 5.3 Amplitude and Device Voltage
 --------------------------------
 
-The least differential peak amplitude over band codes and VCTRL is 1061 mV at tt, 856 mV at ss_hot, 983 mV at ss_cold and 1059 mV at ff_hot, against 400 mV. The tank is voltage-limited at the fast corners, where more current only adds harmonics. The largest voltage across any VCO device, start-up included, is 1.381 V at ff_hot and 1.465 V at ss devices, 1.32 V and -40 C, against the 1.6 V rating of the sg13_lv devices and a 1.5 V design budget. The pair draws 2.11 mA at tt and 1.60 to 2.68 mA over the corners (core_ma of vco_tuning, the CI run of commit 2ab5e65).
+The least differential peak amplitude over band codes and VCTRL is 1061 mV at tt, 852 mV at ss_hot, 984 mV at ss_cold and 1066 mV at ff_hot, against 400 mV. The tank is voltage-limited at the fast corners, where more current only adds harmonics. The largest voltage across any VCO device, start-up included, is 1.378 V at ff_hot and 1.462 V at ss devices, 1.32 V and -40 C, against the 1.6 V rating of the sg13_lv devices and a 1.5 V design budget. The pair draws 2.10 mA at tt and 1.51 to 2.78 mA over the corners (core_ma of the same run).
+
+After PD release the tank's mean voltage steps as the oscillation builds up, and the pair coupling capacitors carry the step onto VBN, which returns through the replica with a time constant of about 26 ns at ss_cold. The frequency then drifts by up to 0.9 % over the first 100 ns after wake-up (5.218 to 5.264 GHz at ss_cold in the macro bench), which the loop must track.
 
 6. Prescaler
 ============
@@ -553,7 +555,7 @@ with f_top, K and V_k fitted for each band through the transistor frequencies at
      - 0.937
      - 0.933
 
-The model agrees with the transistors within 0.112 % at tt, 0.014 % at ss_hot, 0.073 % at ss_cold and 0.150 % at ff_hot at VCTRL 0.4 and 0.8 V, and its gain on each 0.2 V segment within 13.6, 2.4, 4.6 and 11.7 %. A quadratic through the same points would miss the gain by up to 150 % at ss_cold. The transistor frequencies are taken 5 to 9 ns after start. At ss_cold the VCO still rises after that, and a 120 ns run ended about 1 % above them, so there the model lies about 1 % below the settled VCO (design note VCO Frequency Settling in Short Runs).
+The model agrees with the transistors within 0.112 % at tt, 0.014 % at ss_hot, 0.073 % at ss_cold and 0.150 % at ff_hot at VCTRL 0.4 and 0.8 V, and its gain on each 0.2 V segment within 13.6, 2.4, 4.6 and 11.7 %. A quadratic through the same points would miss the gain by up to 150 % at ss_cold. The model bench takes the transistor frequencies 5 to 9 ns after start, without the bias-rail hold of vco_tuning. At ss_cold the VCO still rises after that, so there the model lies about 1 % below the settled VCO. Fitted on held runs, the model meets model_agreement at every corner but misses model_gain at ss_hot (31.5 % on the 0.8 to 1.0 V segment of BAND 2), because the settled curve flattens more than the fixed shape allows (design note VCO Frequency Settling in Short Runs). This is an open item.
 
 make model runs the counter testbench around the model with the committed tt parameters and prints the ratio from exact VCO edge counts. At BAND 2 and VCTRL 0.6 V it counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4407 MHz from 5.2000 GHz.
 
@@ -636,7 +638,7 @@ Every figure of this datasheet comes from the benches below, which `signoff run 
 13.2 Crossings
 --------------
 
-The Alnair Crossing Runs, written by `make crossings` at commit 2ab5e65, run each block's shortest bench at slow and cold devices at 1.32 V, fast and hot devices at 1.08 V, fast and cold devices at 1.32 V, and the two crossings of transistors against passives (ss devices with bcs resistors and capacitors, ff devices with wcs). Every row holds at every crossing except standby, which misses at 3.25 uA with fast devices at 1.08 V and 3.83 uA with fast devices and wcs passives, as at ff_hot. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C. Three crossing cases are kept as rows in CI: the device voltage at both cold, high-supply crossings and the coverage top with fast devices at 1.32 V and -40 C.
+The Alnair Crossing Runs, written by `make crossings` at commit 2ab5e65, run each block's shortest bench at slow and cold devices at 1.32 V, fast and hot devices at 1.08 V, fast and cold devices at 1.32 V, and the two crossings of transistors against passives (ss devices with bcs resistors and capacitors, ff devices with wcs). Every row holds at every crossing except standby, which misses at 3.25 uA with fast devices at 1.08 V and 3.83 uA with fast devices and wcs passives, as at ff_hot. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C. Three crossing cases are kept as rows in CI: the device voltage at both cold, high-supply crossings and the coverage top with fast devices at 1.32 V and -40 C. The crossing runs predate the bias-rail hold of vco_tuning, so their VCO figures are those of the early window, up to 0.7 % off the settled VCO.
 
 13.3 Mismatch
 -------------
@@ -656,7 +658,7 @@ No block of the macro contains a feedback amplifier, so there is no loop whose p
      - Start-up shown by
    * - VCO
      - cross-coupled pairs, a positive-feedback oscillator biased from VBN
-     - wake at every corner (macro bench), the VCO running within about 30 ns of PD release at ss_cold, and amp_min_mv of vco_tuning at every corner
+     - wake at every corner (macro bench), the VCO running within about 30 ns of PD release at ss_cold, and amp_min_mv of vco_tuning at every corner; vco_tuning holds VBN and VBV for its first 25 ns, and the wake-up runs hold nothing
    * - converter threshold replica in phase_sel
      - a self-biased inverter with input and output joined, setting VTRIP
      - wake at every corner; the converters are ready about 8 ns after release (design note Converter Threshold Settling at ss_cold)
@@ -709,6 +711,5 @@ The items below are not met or not built, and each stands in signoff/pending wit
      - 3.25 uA with fast devices at 1.08 V and 125 C, 3.83 uA with fast devices and wcs passives, for the same reason
    * - Input range on the extracted core
      - the drawn selector is not at speed at ss_hot, so input_range and the macro's benches run on the schematic with floorplan wire loads (design note Drawn Selector Over Its Wiring Budget)
-   * - VCO frequency settling at ss_cold
-     - the frequency still rises about 1 % over 100 ns after start at ss_cold, so the model and vco_tuning read about 1 % low there; the cause has not been found
-
+   * - Model on the settled VCO
+     - the model bench fits and checks 5 to 9 ns after start, where the VCO at ss_cold still reads about 1 % low; fitted on the settled VCO the fixed shape misses model_gain at ss_hot (31.5 %), so the shape must be fitted again before the model bench can take the bias-rail hold of vco_tuning

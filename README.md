@@ -26,9 +26,9 @@ Unless a row names another run, the figures below come from the `signoff run` of
 | Input range, 4.5 to 5.6 GHz, 15 and 16 | miscount 0 at ss_hot | 0 in all six cases (ss_hot) | schematic | met on the schematic; the specification asks for the extraction, listed in signoff/pending |
 | Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.058 % (ss_cold) | schematic | met at every corner |
 | Wake-up to the first correct period | 200 ns | 75.0 ns (ss_cold) | schematic | met at every corner |
-| VCO coverage, low end | 5.15 GHz or below | 4.938 GHz (ss_hot) | schematic | met at every corner |
-| VCO coverage, high end | 5.35 GHz or above | 5.621 GHz (ff_hot) | schematic | met at every corner |
-| VCO amplitude | 400 mV differential peak | 856 mV (ss_hot) | schematic | met at every corner |
+| VCO coverage, low end | 5.15 GHz or below | 4.952 GHz (ss_hot), signoff sim of vco_tuning at commit 7572fab | schematic | met at every corner |
+| VCO coverage, high end | 5.35 GHz or above | 5.593 GHz (ff_hot), same run | schematic | met at every corner |
+| VCO amplitude | 400 mV differential peak | 852 mV (ss_hot), same run | schematic | met at every corner |
 | Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | schematic | not met after three attempts (design note Selector Leakage in Standby), in signoff/pending |
 | Active power, divide-by-16 at 5.25 GHz | 12 mW | 7.42 mW (tt) | schematic | met |
 | Model agreement at 0.4 and 0.8 V | 1 % | 0.150 % (ff_hot), signoff sim of the model bench at commit 59b60d8 | model against schematic | met at every corner |
@@ -43,14 +43,14 @@ Unless a row names another run, the figures below come from the `signoff run` of
 | Core under mismatch, 5.6 GHz, MC = 1 (project row) | miscount 0 in 4 samples | 0 in all four (ss_hot) | schematic | met |
 | Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | schematic | met |
 | Division by 15 at 5.25 GHz (project row, prescaler.toml) | miscount 0 | 0 (tt) | extraction | met |
-| VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.381 V (ff_hot), 1.465 V at ss, 1.32 V, -40 C | schematic | met at every corner and at both cold, high-supply crossings |
-| VCO coverage high end at ff, 1.32 V, -40 C (project row) | 5.35 GHz or above | 5.439 GHz | schematic | met |
+| VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.378 V (ff_hot), 1.462 V at ss, 1.32 V, -40 C, same run | schematic | met at every corner and at both cold, high-supply crossings |
+| VCO coverage high end at ff, 1.32 V, -40 C (project row) | 5.35 GHz or above | 5.418 GHz, same run | schematic | met |
 | Model gain on each 0.2 V segment (project row) | 25 % | 13.6 % (tt), signoff sim of the model bench at commit 59b60d8 | model against schematic | met at every corner |
 | Model coverage (project rows) | 5.15 and 5.35 GHz | 4.894 to 5.654 GHz (tt), same run | model | met |
 
 In the same CI run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 105 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run). `make model` counts 1171 VCO edges per output period at P = 78 and S = 1 (commit a5abeb1).
 
-The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 2ab5e65, hold every block's shortest bench at the five crossings. Every row is met there except standby, at 3.25 uA with fast devices at 1.08 V and 125 C and 3.83 uA with fast devices and wcs passives. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C.
+The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 2ab5e65, hold every block's shortest bench at the five crossings. Every row is met there except standby, at 3.25 uA with fast devices at 1.08 V and 125 C and 3.83 uA with fast devices and wcs passives. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C. The crossing runs predate the bias-rail hold that vco_tuning now applies for its first 25 ns, so that it reads the settled VCO (design note VCO Frequency Settling in Short Runs).
 
 CI of commit 2ab5e65 took 15.0 minutes and 96.5 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine. The model, counters and flow benches, added since, took about 6.2, 0.1 and 1.8 CPU-minutes in their own runs (model at four corners, 81 to 102 CPU-seconds each). signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
 
