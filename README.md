@@ -52,7 +52,7 @@ In the same CI run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the sch
 
 The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 2ab5e65, hold every block's shortest bench at the five crossings. Every row is met there except standby, at 3.25 uA with fast devices at 1.08 V and 125 C and 3.83 uA with fast devices and wcs passives. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C. The crossing runs predate the bias-rail hold that vco_tuning now applies for its first 25 ns, so that it reads the settled VCO (design note VCO Frequency Settling in Short Runs).
 
-CI of commit 2ab5e65 took 15.0 minutes and 96.5 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine. The model, counters and flow benches, added since, took about 6.2, 0.1 and 1.8 CPU-minutes in their own runs (model at four corners, 81 to 102 CPU-seconds each). signoff/alnair.toml ends SIGNOFF OPEN, with every failing item in signoff/pending, and signoff/prescaler.toml ends SIGNOFF PASS.
+CI of commit 673c557, in a clean clone with an empty HOME, took 29.1 minutes and 174.5 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, against 15.0 minutes and 96.5 CPU-minutes at commit 2ab5e65. The growth comes from the model bench at four corners, the flow, and vco_tuning, whose runs grew from 22.7 to 36.4 ns with the bias-rail hold and which also runs in the two band faults. signoff/alnair.toml ended SIGNOFF OPEN, with standby as the only failing item (in signoff/pending) and all five planted faults caught, and signoff/prescaler.toml ended SIGNOFF PASS. The figures in the table above were not taken again from that run.
 
 ## 3. Set-Up and Use
 
