@@ -693,7 +693,7 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
      - tests/faults/counter_swallow.patch
      - counter_bench
 
-The selector and band faults were caught in the CI run of commit 2ab5e65, and the via fault in its run of signoff/prescaler.toml. The model's band fault and the counter fault were checked by applying each patch to a copy and running its bench (the band fault at tt with the model bench at commit c4c362e, where both model coverage ends read 5.25 GHz, and the counter fault with the counters bench, which then counts 4694 failed checks and a ratio of 1170), not yet through the faults check of a whole signoff run.
+In the CI run of commit 673c557 every fault was caught: the selector fault gave 10 miscounted periods in both upset cases, both band faults gave 5.25 GHz for the coverage end at every corner and for the model's low end at tt, the counter fault gave 4694 failed checks, and the via fault failed LVS of the prescaler.
 
 14. Open Items
 ==============
