@@ -55,38 +55,7 @@ def deck_text(header, netlist, band, vctrl, wave):
 .include {header}
 .include {netlist}
 
-* ---- Supplies and inputs ----
-VDDV  vdd_vco   0  {{vdd}}
-VDDB  vdd_bias  0  {{vdd}}
-VDDD  vdd_div   0  {{vdd}}
-IREF  vdd_bias  iref  {{iref}}
-VPD   pd        0  0
-VB0   band0_src 0  {{vdd*{band % 2}}}
-VB1   band1_src 0  {{vdd*{band // 2}}}
-RB0   band0_src band0  1k
-RB1   band1_src band1  1k
-VCT   vctrl_src 0  {vctrl}
-RCT   vctrl_src vctrl  1k
-CCT   vctrl     0  2p
-
-* ---- Bias, VCO, inductor and divider load ----
-XBIAS iref pd vbn vbv vbc1 vbc2 vm vdd_bias 0 bias
-XVCO  vcop vcon vctrl band0 band1 pd vbn vbv vm vdd_vco 0 vco
-XIND  vcop vcon ind_lumped
-XDIV  vcop vcon vbc1 dp dn vdd_div 0 div2_full
-
-* div2_quad clock coupling seen from DP and DN
-XLDP  dp   0 cparasitic c=25f
-XLDN  dn   0 cparasitic c=25f
-
-* tank straps to the core and bias lines across the macro
-XWTP  vcop 0 cparasitic c=6f
-XWTN  vcon 0 cparasitic c=6f
-XWBN  vbn  0 cparasitic c=10f
-XWBV  vbv  0 cparasitic c=10f
-XWC1  vbc1 0 cparasitic c=10f
-XWVM  vm   0 cparasitic c=10f
-
+{vco_tuning.circuit_text(band, vctrl)}
 * A symmetric netlist has no noise to start from: a 100 ps pulse kicks the
 * tank, and the divider starts from one valid state.
 IKICK 0 vcop pwl(0 0 50p 20u 100p 0)

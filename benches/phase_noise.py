@@ -81,35 +81,7 @@ def tuning_gain(points, vctrl):
 # ----------------------------------------------------------------------------
 
 def circuit(band, vctrl):
-    """Supplies, bias, VCO, inductor and divider load at band and vctrl."""
-    return f"""* ---- Supplies and inputs ----
-VDDV  vdd_vco   0  {{vdd}}
-VDDB  vdd_bias  0  {{vdd}}
-VDDD  vdd_div   0  {{vdd}}
-IREF  vdd_bias  iref  {{iref}}
-VPD   pd        0  0
-VB0   band0_src 0  {{vdd*{band % 2}}}
-VB1   band1_src 0  {{vdd*{band // 2}}}
-RB0   band0_src band0  1k
-RB1   band1_src band1  1k
-VCT   vctrl_src 0  dc {vctrl} ac 0
-RCT   vctrl_src vctrl  1k
-CCT   vctrl     0  2p
-
-* ---- Bias, VCO, inductor and divider load ----
-XBIAS iref pd vbn vbv vbc1 vbc2 vm vdd_bias 0 bias
-XVCO  vcop vcon vctrl band0 band1 pd vbn vbv vm vdd_vco 0 vco
-XIND  vcop vcon ind_lumped
-XDIV  vcop vcon vbc1 dp dn vdd_div 0 div2_full
-XLDP  dp   0 cparasitic c=25f
-XLDN  dn   0 cparasitic c=25f
-XWTP  vcop 0 cparasitic c=6f
-XWTN  vcon 0 cparasitic c=6f
-XWBN  vbn  0 cparasitic c=10f
-XWBV  vbv  0 cparasitic c=10f
-XWC1  vbc1 0 cparasitic c=10f
-XWVM  vm   0 cparasitic c=10f
-"""
+    return vco_tuning.circuit_text(band, f"dc {vctrl} ac 0")
 
 
 def small_signal_deck(header, netlist, band, vctrl, frequency):

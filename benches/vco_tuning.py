@@ -71,16 +71,9 @@ def hold_text(release):
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, band, vctrl, wave):
-    period = 1.0 / F_FLOOR_HZ
-    stop = (SETTLE_PERIODS + WINDOW_PERIODS) * period
-    step = period / STEPS_PER_PERIOD
-    probes = " ".join(NODES.values())
-    return f"""VCO tuning point, BAND {band}, VCTRL {vctrl} V
-.include {header}
-.include {netlist}
-
-* ---- Supplies and inputs ----
+def circuit_text(band, vctrl_source):
+    """Supplies, bias, VCO, inductor and divider load; vctrl_source is VCT's value."""
+    return f"""* ---- Supplies and inputs ----
 VDDV  vdd_vco   0  {{vdd}}
 VDDB  vdd_bias  0  {{vdd}}
 VDDD  vdd_div   0  {{vdd}}
@@ -90,7 +83,7 @@ VB0   band0_src 0  {{vdd*{band % 2}}}
 VB1   band1_src 0  {{vdd*{band // 2}}}
 RB0   band0_src band0  1k
 RB1   band1_src band1  1k
-VCT   vctrl_src 0  {vctrl}
+VCT   vctrl_src 0  {vctrl_source}
 RCT   vctrl_src vctrl  1k
 CCT   vctrl     0  2p
 
@@ -111,7 +104,19 @@ XWBN  vbn  0 cparasitic c=10f
 XWBV  vbv  0 cparasitic c=10f
 XWC1  vbc1 0 cparasitic c=10f
 XWVM  vm   0 cparasitic c=10f
+"""
 
+
+def deck_text(header, netlist, band, vctrl, wave):
+    period = 1.0 / F_FLOOR_HZ
+    stop = (SETTLE_PERIODS + WINDOW_PERIODS) * period
+    step = period / STEPS_PER_PERIOD
+    probes = " ".join(NODES.values())
+    return f"""VCO tuning point, BAND {band}, VCTRL {vctrl} V
+.include {header}
+.include {netlist}
+
+{circuit_text(band, vctrl)}
 * ---- Start-up hold of the bias rails ----
 {hold_text(HOLD_S)}
 

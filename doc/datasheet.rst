@@ -304,7 +304,7 @@ The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corne
 5.2 Tuning Curves and Gain
 --------------------------
 
-The tuning curves below come from the model bench, whose transistor points are the markers and whose fitted model is the line (tools/plots.py, from signoff sim of the model bench at commit 59b60d8). The gain is largest at the bottom of the range and falls where the varactors leave inversion, a knee that follows VBV. At the slow corners VBV sits inside the range, so the slope over 0.8 to 1.0 V is several times smaller than at 0.2 V. The phase-noise bench measures 461 MHz/V at 5.25 GHz at tt.
+The tuning curves below come from the model bench, whose transistor points are the markers and whose fitted model is the line (tools/plots.py, from signoff sim of the model bench at commit 59b60d8). The gain is largest at the bottom of the range and falls where the varactors leave inversion, a knee that follows VBV. At the slow corners VBV sits inside the range, so the slope over 0.8 to 1.0 V is several times smaller than at 0.2 V. The phase-noise bench measures 461 MHz/V at 5.25 GHz at tt (CI run of commit 2ab5e65).
 
 .. image:: images/tuning_curves.png
    :width: 90 %
@@ -346,7 +346,7 @@ The transistors' tuning gain of BAND 2, the band that holds 5.25 GHz at most cor
 
 The least differential peak amplitude over band codes and VCTRL is 1061 mV at tt, 852 mV at ss_hot, 984 mV at ss_cold and 1066 mV at ff_hot, against 400 mV. The tank is voltage-limited at the fast corners, where more current only adds harmonics. The largest voltage across any VCO device, start-up included, is 1.378 V at ff_hot and 1.462 V at ss devices, 1.32 V and -40 C, against the 1.6 V rating of the sg13_lv devices and a 1.5 V design budget. The pair draws 2.10 mA at tt and 1.51 to 2.78 mA over the corners (core_ma of the same run).
 
-After PD release the tank's mean voltage steps as the oscillation builds up, and the pair coupling capacitors carry the step onto VBN, which returns through the replica with a time constant of about 26 ns at ss_cold. The frequency then drifts by up to 0.9 % over the first 100 ns after wake-up (5.218 to 5.264 GHz at ss_cold in the macro bench), which the loop must track.
+After PD release the tank's mean voltage steps as the oscillation builds up, and the pair coupling capacitors carry the step onto VBN, which returns through the replica with a time constant of about 26 ns at ss_cold. The frequency then drifts by up to 0.9 % over the first 100 ns after wake-up (5.218 to 5.264 GHz at ss_cold, signoff sim of the macro bench at commit 0a1d5f3), which the loop must track.
 
 6. Prescaler
 ============
@@ -555,7 +555,7 @@ with f_top, K and V_k fitted for each band through the transistor frequencies at
      - 0.937
      - 0.933
 
-The model agrees with the transistors within 0.112 % at tt, 0.014 % at ss_hot, 0.073 % at ss_cold and 0.150 % at ff_hot at VCTRL 0.4 and 0.8 V, and its gain on each 0.2 V segment within 13.6, 2.4, 4.6 and 11.7 %. A quadratic through the same points would miss the gain by up to 150 % at ss_cold. The model bench takes the transistor frequencies 5 to 9 ns after start, without the bias-rail hold of vco_tuning. At ss_cold the VCO still rises after that, so there the model lies about 1 % below the settled VCO. Fitted on held runs, the model meets model_agreement at every corner but misses model_gain at ss_hot (31.5 % on the 0.8 to 1.0 V segment of BAND 2), because the settled curve flattens more than the fixed shape allows (design note VCO Frequency Settling in Short Runs). This is an open item.
+The model agrees with the transistors within 0.112 % at tt, 0.014 % at ss_hot, 0.073 % at ss_cold and 0.150 % at ff_hot at VCTRL 0.4 and 0.8 V, and its gain on each 0.2 V segment within 13.6, 2.4, 4.6 and 11.7 %. A quadratic through the same points of the same runs would miss the gain by up to 150 % at ss_cold. The model bench takes the transistor frequencies 5 to 9 ns after start, without the bias-rail hold of vco_tuning. At ss_cold the VCO still rises after that, so there the model lies about 1 % below the settled VCO. Fitted on held runs, the model meets model_agreement at every corner but misses model_gain at ss_hot (31.5 % on the 0.8 to 1.0 V segment of BAND 2), because the settled curve flattens more than the fixed shape allows (design note VCO Frequency Settling in Short Runs). This is an open item.
 
 make model runs the counter testbench around the model with the committed tt parameters and prints the ratio from exact VCO edge counts. At BAND 2 and VCTRL 0.6 V it counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4407 MHz from 5.2000 GHz.
 
@@ -584,6 +584,8 @@ The counters are synthesised, placed and routed by the kit's stock OpenROAD flow
      - 373, 31
    * - cell area
      - 4768 um2
+
+The kit has no fast Liberty at 125 C, so the counters' leakage at the standby corner (ff, 1.32 V, 125 C) is not known. The standby row covers the analog blocks only, and the counters are not in its figure. At the slow corner, which is also at 125 C, they leak 252 nW.
 
 The self-checking testbench runs the counters unchanged inside the real-number model in Icarus, with the committed tt parameters of the VCO model. It counts VCO edges in every FPRE period and every output period, and checks each count exactly: S periods of 16 and P - S of 15, FDIV high for ceil(P/2) FPRE periods, and VALID through the cycle. Invalid requests (P < 2 or S >= P) must divide by 16 max(P, 2) with VALID low. The cases are P = 0, 1, 2, 3, 15, 16, 17, 78 and 255 with S = 0, S = P - 1 and S >= P, every S at every P up to 20, and ratio 1171 (P = 78, S = 1), each entered at a cycle end from the case before. The reset test samples MC, FDIV and VALID every 0.5 ns from PD assertion to the end, through a release and a second PD assertion in the middle of a cycle, and counts every unknown sample. On commit a5abeb1 the counters bench reports no failure and no unknown output, and `make model` counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4407 MHz from a 5.2000 GHz VCO (BAND 2, VCTRL 0.6 V).
 
@@ -658,7 +660,7 @@ No block of the macro contains a feedback amplifier, so there is no loop whose p
      - Start-up shown by
    * - VCO
      - cross-coupled pairs, a positive-feedback oscillator biased from VBN
-     - wake at every corner (macro bench), the VCO running within about 30 ns of PD release at ss_cold, and amp_min_mv of vco_tuning at every corner; vco_tuning holds VBN and VBV for its first 25 ns, and the wake-up runs hold nothing
+     - wake at every corner (macro bench), the VCO running within about 30 ns of PD release at ss_cold (signoff sim of the macro bench at commit 2ab5e65), and amp_min_mv of vco_tuning at every corner; vco_tuning holds VBN and VBV for its first 25 ns, and the wake-up runs hold nothing
    * - converter threshold replica in phase_sel
      - a self-biased inverter with input and output joined, setting VTRIP
      - wake at every corner; the converters are ready about 8 ns after release (design note Converter Threshold Settling at ss_cold)
@@ -698,7 +700,7 @@ In the CI run of commit 673c557 every fault was caught: the selector fault gave 
 14. Open Items
 ==============
 
-The items below are not met or not built, and each stands in signoff/pending with its figure.
+The items below are not met or not built. The first three stand in signoff/pending with their figures. The last is a limit of the model bench under which no row fails, so it is listed here and in the design note VCO Frequency Settling in Short Runs.
 
 .. list-table::
    :header-rows: 1
