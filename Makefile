@@ -13,9 +13,13 @@ CORNER     ?= tt
 BENCHES    ?=
 TEMP       ?=
 
-COSIM_DIR  := build/cosim
-COSIM_LIB  := $(COSIM_DIR)/counters_cosim.so
-RTL        := rtl/counters.sv rtl/counters_cosim.sv
+# signoff/alnair.toml runs the bench scripts with python3 from PATH
+BENCH_PYTHON := python3
+PACKAGES     := tools/packages.py
+
+COSIM_DIR    := build/cosim
+COSIM_LIB    := $(COSIM_DIR)/counters_cosim.so
+RTL          := rtl/counters.sv rtl/counters_cosim.sv
 
 # CORNER and TEMP name one of the locked corners
 corner_name = $(strip \
@@ -48,6 +52,7 @@ $(COSIM_LIB): $(RTL)
 # ----------------------------------------------------------------------------
 
 tb: $(COSIM_LIB)
+	$(BENCH_PYTHON) $(PACKAGES) --scripts benches/macro_post.py
 	signoff sim $(CONFIG) macro --corner $(corner_name) --samples 0 \
 	    --at band=$(BAND) --at vctrl=$(VCTRL) --at t_stop=320n
 
@@ -68,9 +73,11 @@ crossings: $(COSIM_LIB)
 # ----------------------------------------------------------------------------
 
 pytest:
+	$(PYTHON) $(PACKAGES) --scripts tests/*.py
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(COSIM_LIB) gds
+	$(BENCH_PYTHON) $(PACKAGES) --scripts benches/*.py flow/*.py
 	signoff run $(CONFIG)
 	signoff run $(CORE)
 
@@ -88,6 +95,7 @@ test: pytest signoff
 CORE_SPICE := prescaler div2_full div2_quad phase_sel tspc_div2
 
 gds:
+	$(PYTHON_EXE) $(PACKAGES) pya
 	$(PYTHON_EXE) layout/prescaler.py
 	mkdir -p build/lvs
 	for block in $(CORE_SPICE); do grep -v cparasitic spice/$$block.spice > build/lvs/$$block.spice; done
@@ -112,6 +120,7 @@ PLOTS  := build/plots
 COMMIT  = $(shell git rev-parse --short HEAD)
 
 plots: $(COSIM_LIB)
+	$(PYTHON) $(PACKAGES) --scripts tools/plots.py
 	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 2 --out $(PLOTS)/model_tt
 	signoff sim $(CONFIG) model --corner ss_cold --samples 0 -j 2 --out $(PLOTS)/model_ss_cold
