@@ -56,20 +56,16 @@ CI of commit 673c557, in a clean clone with an empty HOME, took 29.1 minutes and
 
 ## 3. Set-Up and Use
 
-The project needs the `signoff` command, which judges the benches against the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
-
-The kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator, Icarus Verilog, the stock OpenROAD flow under FLOW_HOME with OpenROAD and Yosys, and KLayout are taken from the machine. The Python packages come from PyPI, matplotlib only for the datasheet's plots. The two set-up commands are:
-
-    python3 -m pip install pytest klayout matplotlib
-    make cosim
-
-The test command, which CI runs, builds the counters for d_cosim and the core's GDS, runs the pytest tests and then `signoff run` whole on signoff/alnair.toml (the macro) and signoff/prescaler.toml (the drawn core), and prints signoff/pending:
-
-    make test
-
-The whole macro at one corner, with the counters in d_cosim through Verilator (P = 4, S = 3), prints the divided frequency and the ratio:
+A fresh machine is set up by the following two commands, from the project's root:
 
     make tb BAND=2 VCTRL=0.6 CORNER=ss
+    make test
+
+`make tb` builds the counters for d_cosim and runs the whole macro at one corner, with the counters through Verilator (P = 4, S = 3), and prints the divided frequency and the ratio. `make test` runs the pytest tests, builds the core's GDS, runs `signoff run` whole on signoff/alnair.toml (the macro) and signoff/prescaler.toml (the drawn core), and prints signoff/pending. CI runs `make test`. Only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+Each target checks for the Python packages that its scripts import and installs the missing ones from PyPI with pip: pytest for the tests (`make pytest` runs them alone), klayout in $PYTHON_EXE for `make gds`, and matplotlib for `make plots` only. The benches' own scripts need only the standard library. PYTHON selects the interpreter of the tests and tools (python3 by default), while signoff runs the bench scripts with python3 from PATH. When every package is there, the check costs a fraction of a second.
+
+The rest is taken from the machine: the `signoff` command, the kit (ihp-sg13g2 under PDK_ROOT), ngspice with its Verilator co-simulation script vlnggen, Verilator, Icarus Verilog, the stock OpenROAD flow under FLOW_HOME with OpenROAD and Yosys, and KLayout.
 
 `make model` runs the counter testbench around the real-number model in Icarus, ratio 1171 included, and prints the ratio and the divided frequency from exact VCO edge counts (BAND and VCTRL as for make tb). It needs no simulation of the transistors, because model/params/tt.svh, written by the model bench, is committed.
 
