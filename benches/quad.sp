@@ -50,13 +50,14 @@ VFIN  fin_node 0 {fin}
 RFIN  fin_node 0 1k
 
 .save v(xcore.dp) v(xcore.dn) v(xcore.i) v(xcore.ib) v(xcore.q) v(xcore.qb) i(vddd) v(fin_node)
-.tran 4p 14n
+.tran 4p 12.5n
 
 .control
 run
-* settled window, after the coupling and bias networks
+* Settled window, after the coupling and bias networks. It holds the nine I
+* rises that the delay and period measures read, and the run ends with it.
 let t_from = 6e-9
-let t_to   = 14e-9
+let t_to   = 12.5e-9
 let dpn = v(xcore.dp) - v(xcore.dn)
 let iib = v(xcore.i) - v(xcore.ib)
 let qqb = v(xcore.q) - v(xcore.qb)
