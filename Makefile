@@ -54,7 +54,7 @@ $(COSIM_LIB): $(RTL)
 tb: $(COSIM_LIB)
 	$(BENCH_PYTHON) $(PACKAGES) --scripts benches/macro_post.py
 	signoff sim $(CONFIG) macro --corner $(corner_name) --samples 0 \
-	    --at band=$(BAND) --at vctrl=$(VCTRL) --at t_stop=320n
+	    --at band=$(BAND) --at vctrl=$(VCTRL) --at t_stop=312n
 
 wake: $(COSIM_LIB)
 	signoff sim $(CONFIG) macro --corner $(corner_name) --samples 0 | grep -E 'wake_ns|period_error|^row|macro'

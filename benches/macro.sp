@@ -7,7 +7,9 @@ Alnair whole macro with the counters in d_cosim
 .include spice/alnair.spice
 
 .param band=2 vctrl=0.6
-.param t_release=10n t_iref=18n t_stop=140n
+* The macro starts from its powered-down operating point, so PD is released
+* early; a longer lead adds only idle time steps.
+.param t_release=2n t_iref=10n t_stop=132n
 
 * ---- supply and reference ---------------------------------------------------
 VDD   vdd 0 {vdd}
@@ -62,7 +64,7 @@ ACOUT [d_valid d_fdiv d_mc_late] [valid fdiv mc_logic] to_analog
 run
 let vtank = v(xdut.vcop) - v(xdut.vcon)
 wrdata macro_wave.txt vtank v(fdiv)
-meas tran idd_avg avg i(vdd) from=100n
+meas tran idd_avg avg i(vdd) from=92n
 let supply_ma = -idd_avg * 1000
 print supply_ma
 .endc

@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import model as vco_model  # noqa: E402
 
 RATIO = 63
-RELEASE_S = 10e-9
+RELEASE_S = 2e-9
 TOLERANCE_PCT = 0.5
 VCO_AVERAGE = 16
 
