@@ -613,7 +613,7 @@ Every figure of this datasheet comes from the benches below, which `signoff run 
      - div2_full and div2_quad at 5.6 GHz
      - 20 mismatch samples at tt
    * - macro
-     - bias, VCO, prescaler, and the counters through d_cosim and Verilator, P = 4, S = 3, PD released at 10 ns
+     - bias, VCO, prescaler, and the counters through d_cosim and Verilator, P = 4, S = 3, PD released at 2 ns
      - one run per corner
    * - vco_tuning
      - bias and VCO loaded by div2_full, every band at VCTRL 0.2, 0.6 and 1.0 V
@@ -687,7 +687,7 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
      - selection_upset
    * - MSB band switch driven from BAND[0]
      - tests/faults/band_msb_from_lsb.patch
-     - vco_coverage_low, vco_coverage_high and the model's coverage low end
+     - model_coverage_low, the model's coverage low end at tt
    * - one via missing on the Q1 net of the drawn core
      - tests/faults/q1_via_missing.patch
      - LVS of the prescaler

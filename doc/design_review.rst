@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - A band capacitor fault left the bands overlapping, so no row failed.
      - medium
      - The planted fault drives the MSB switch from BAND[0]; vco_tuning prints 5.25 for both ends when no band reaches 5.25 GHz.
-     - two fault entries on the coverage rows; met: with the fault planted, vco_tuning prints 5.25 GHz for both ends at every corner
+     - two fault entries on the coverage rows; met: with the fault planted, vco_tuning prints 5.25 GHz for both ends at every corner. The fault now runs once, on the model's coverage at tt (finding E4)
    * - R9
      - The MC latency and window were misstated.
      - low
@@ -148,7 +148,7 @@ The schematic macro was read device by device and its benches were run again in 
    * - L6
      - Faults rerun the longest rows.
      - low
-     - The selector fault is aimed at selection_upset (two short runs at tt). The band faults stay on the coverage rows, because at the fast, cold crossing the faulted bands still cover 5.20 to 5.45 GHz and the one-run crossing row does not fail.
+     - The selector fault is aimed at selection_upset (two short runs at tt). The band faults stay on the coverage rows, because at the fast, cold crossing the faulted bands still cover 5.20 to 5.45 GHz and the one-run crossing row does not fail. Finding E4 later moved the band fault onto model_coverage_low alone.
      - fault checks in the signoff run
    * - L7
      - CI has no room left.
