@@ -34,7 +34,9 @@ RINP  srcp inp 50
 RINN  srcn inn 50
 
 * ---- core and counter clock load ----------------------------------------------
-XCORE inp inn mc pd vbc1 vbc2 fpre vdd vdd vdd 0 prescaler
+* The selector's supply runs through its own source, which reads its current.
+VSEL  vdd vdds 0
+XCORE inp inn mc pd vbc1 vbc2 fpre vdd vdds vdd 0 prescaler
 XBCK  fpre_buf fpre vdd 0 sg13g2_buf_4
 CCK   fpre_buf 0 20f
 
@@ -47,11 +49,12 @@ CCK   fpre_buf 0 20f
 .save v(fpre) v(xcore.ck)
 + v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb)
 + v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
++ v(xcore.xsel.t0) v(xcore.xsel.t1) v(xcore.xsel.t2) v(xcore.xsel.t3) i(vsel)
 .tran 4p {t_stop}
 
 .control
 run
-wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb) v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
+wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb) v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3) v(xcore.xsel.t0) v(xcore.xsel.t1) v(xcore.xsel.t2) v(xcore.xsel.t3) i(vsel)
 .endc
 
 .end

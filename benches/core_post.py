@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import bisect
 import os
 import sys
 
@@ -15,10 +16,12 @@ import edges
 # picosecond short of one period more.
 WINDOW_PERIODS = 10
 
-SIGNALS = ["fpre", "ck", "ci", "cq", "cib", "cqb", "s0", "s1", "s2", "s3"]
+SIGNALS = ["fpre", "ck", "ci", "cq", "cib", "cqb", "s0", "s1", "s2", "s3", "t0", "t1", "t2", "t3", "isel"]
 
-# Phase k is the overlap of two converter outputs, the first of which starts it.
-PHASE_INPUTS = [("ci", "cqb"), ("cq", "ci"), ("cib", "cq"), ("cqb", "cib")]
+# Converter k rises at input period k of every four, and phase k is its
+# overlap with converter k-1.
+CONVERTERS = ["ci", "cq", "cib", "cqb"]
+PHASE_INPUTS = [(CONVERTERS[k], CONVERTERS[k - 1]) for k in range(4)]
 
 
 def require_env(name):
@@ -75,6 +78,47 @@ def select_margins(times, phase, select, vdd, start, stop):
     return setups, holds
 
 
+def step_margins(times, step, clock, vdd, start, stop):
+    """Set-up of one step flip-flop output at the ring gate that it sets.
+
+    T(j) rises one input period before the selected phase j+1 starts and must
+    be high before converter j+2 next rises, which clocks S(j). Returns a
+    list in seconds, one entry per T(j) rise settled in [start, stop].
+    """
+    begun = edges.crossings(times, step, 0.1 * vdd, "rise")
+    settled = edges.crossings(times, step, 0.9 * vdd, "rise")
+    ended = edges.crossings(times, step, 0.1 * vdd, "fall")
+    edges_in = edges.crossings(times, clock, vdd / 2, "rise")
+    margins = []
+    for first in begun:
+        # a runt that falls back before it settles steps nothing
+        last = min([t for t in ended if t > first], default=times[-1])
+        done = [t for t in settled if first <= t <= last]
+        if not done or not start <= done[0] <= stop:
+            continue
+        taking = [t for t in edges_in if t > first]
+        if not taking:
+            raise edges.EdgeError("a step edge has no select clock after it")
+        margins.append(taking[0] - done[0])
+    return margins
+
+
+def mean_current(times, current, start, stop):
+    """Time average of a supply current over [start, stop], trapezoidal."""
+    total = 0.0
+    for k in range(1, len(times)):
+        t0, t1 = max(times[k - 1], start), min(times[k], stop)
+        if t1 <= t0:
+            continue
+        span = times[k] - times[k - 1]
+        i0 = current[k - 1] + (current[k] - current[k - 1]) * (t0 - times[k - 1]) / span
+        i1 = current[k - 1] + (current[k] - current[k - 1]) * (t1 - times[k - 1]) / span
+        total += (i0 + i1) / 2 * (t1 - t0)
+    if times[0] > start or times[-1] < stop:
+        raise edges.EdgeError("the current does not cover the window")
+    return total / (stop - start)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -115,24 +159,28 @@ def main(argv=None):
         ck_high = high_times(times, wave["ck"], vdd / 2, start, stop)
         if len(ck_high) < 2 * WINDOW_PERIODS:
             raise edges.EdgeError(f"only {len(ck_high)} CK pulses in the window")
-        setups, holds = [], []
+        setups = []
         for k, (first, second) in enumerate(PHASE_INPUTS):
             phase = phase_wave(wave[first], wave[second])
-            found = select_margins(times, phase, wave[f"s{k}"], vdd, start, stop)
-            setups += found[0]
-            holds += found[1]
+            setups += select_margins(times, phase, wave[f"s{k}"], vdd, start, stop)[0]
+        steps = []
+        for j in range(4):
+            clock = wave[CONVERTERS[(j + 2) % 4]]
+            steps += step_margins(times, wave[f"t{j}"], clock, vdd, start, stop)
         # Divide-by-16 holds the selection, so only divide-by-15 has steps to time.
-        if ratio == 15 and not setups:
-            raise edges.EdgeError("no select change in the window at divide-by-15")
+        if ratio == 15 and not (setups and steps):
+            raise edges.EdgeError("no select change or step in the window at divide-by-15")
+        current = mean_current(times, wave["isel"], start, stop)
     except edges.EdgeError as error:
         print(f"core_post: {error}", file=sys.stderr)
         return 1
 
     print(f"ck_high_min_ps = {min(ck_high) * 1e12:.1f}")
+    print(f"i_selector_ma = {current * 1e3:.3f}")
     print(f"select_changes = {len(setups)}")
     if setups:
-        print(f"step_margin_ps = {min(setups) * 1e12:.1f}")
-        print(f"step_hold_ps = {min(holds) * 1e12:.1f}")
+        print(f"select_margin_ps = {min(setups) * 1e12:.1f}")
+        print(f"step_margin_ps = {min(steps) * 1e12:.1f}")
     return 0
 
 

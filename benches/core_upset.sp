@@ -1,6 +1,6 @@
 Alnair prescaler core started from an upset selection
 * ============================================================================
-* core_upset.sp   core recovery from an all-off or all-on selection
+* core_upset.sp   core recovery from a forced selection
 * ============================================================================
 
 .include spice/prescaler.spice
@@ -35,7 +35,8 @@ RINP  srcp inp 50
 RINN  srcn inn 50
 
 * ---- core and counter clock load ----------------------------------------------
-XCORE inp inn mc pd vbc1 vbc2 fpre vdd vdd vdd 0 prescaler
+VSEL  vdd vdds 0
+XCORE inp inn mc pd vbc1 vbc2 fpre vdd vdds vdd 0 prescaler
 XBCK  fpre_buf fpre vdd 0 sg13g2_buf_4
 CCK   fpre_buf 0 20f
 
@@ -45,28 +46,28 @@ CCK   fpre_buf 0 20f
 .ic v(xcore.i)={vdd} v(xcore.ib)={vdd-0.4} v(xcore.q)={vdd} v(xcore.qb)={vdd-0.4}
 
 * ---- forced state -----------------------------------------------------------
-* Z of each select flip-flop is the inverse of its select bit: upset = 0
-* starts with all four phases selected (CK stuck high), upset = 15 with none
-* (CK stuck low).
-.param zsel={vdd*upset/15}
-.ic v(xcore.xsel.xfs0.z)={zsel} v(xcore.xsel.xfs1.z)={zsel}
-.ic v(xcore.xsel.xfs2.z)={zsel} v(xcore.xsel.xfs3.z)={zsel}
-* every other flip-flop as PD would leave it: pointer and target at phase 0,
-* no step request, STEPQ and both TSPC stages low
-.ic v(xcore.xsel.xfg1.z)=0 v(xcore.xsel.xfg0.z)=0
-.ic v(xcore.xsel.xft0.z)=0 v(xcore.xsel.xft1.z)={vdd} v(xcore.xsel.xft2.z)={vdd} v(xcore.xsel.xft3.z)={vdd}
-.ic v(xcore.xsel.xfad.z)={vdd} v(xcore.xsel.xfan.z)=0 v(xcore.xsel.xfst.z)={vdd}
-.ic v(xcore.xtspc1.z)=0 v(xcore.xtspc2.z)=0
+* Bit k of sel is S(k), so sel = 10 sets S1 and S3. Z of each flip-flop is
+* the inverse of its output. step = 1 forces every step flip-flop high.
+.param zs0={vdd*(1 - (floor(sel/1) - 2*floor(sel/2)))}
+.param zs1={vdd*(1 - (floor(sel/2) - 2*floor(sel/4)))}
+.param zs2={vdd*(1 - (floor(sel/4) - 2*floor(sel/8)))}
+.param zs3={vdd*(1 - (floor(sel/8) - 2*floor(sel/16)))}
+.param zt={vdd*(1 - step)}
+.ic v(xcore.xsel.z0)={zs0} v(xcore.xsel.z1)={zs1} v(xcore.xsel.z2)={zs2} v(xcore.xsel.z3)={zs3}
+.ic v(xcore.xsel.zt0)={zt} v(xcore.xsel.zt1)={zt} v(xcore.xsel.zt2)={zt} v(xcore.xsel.zt3)={zt}
+* ADV and both TSPC stages low, as PD would leave them
+.ic v(xcore.xsel.zv)={vdd} v(xcore.xtspc1.z)=0 v(xcore.xtspc2.z)=0
 
 * ---- run --------------------------------------------------------------------
 .save v(fpre) v(xcore.ck)
 + v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb)
 + v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
++ v(xcore.xsel.t0) v(xcore.xsel.t1) v(xcore.xsel.t2) v(xcore.xsel.t3) i(vsel)
 .tran 4p {t_stop}
 
 .control
 run
-wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb) v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3)
+wrdata core_wave.txt v(fpre) v(xcore.ck) v(xcore.xsel.ci) v(xcore.xsel.cq) v(xcore.xsel.cib) v(xcore.xsel.cqb) v(xcore.xsel.s0) v(xcore.xsel.s1) v(xcore.xsel.s2) v(xcore.xsel.s3) v(xcore.xsel.t0) v(xcore.xsel.t1) v(xcore.xsel.t2) v(xcore.xsel.t3) i(vsel)
 .endc
 
 .end
