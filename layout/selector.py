@@ -32,15 +32,14 @@ ROWS = [
      + ["XMX0", "XMX1", "XMX2", "XMX3", "XMXO"]
      + [cv + "." + g for cv in CONVERTERS[2:] for g in CONVERTER],
      (5, 8, 1, 4), 4.9, 3.6),
-    (["XTC01", "XAC01", "XTCK", "XTB1", "XTB2", "XFS0", "XFS1", "XFS2", "XFS3",
-      "XACK", "XTC23", "XAC23"],
+    (["XRG0", "XFS0", "XDR0", "XZS0", "XST0", "XFT0", "XTB0", "XZT0",
+      "XRG1", "XFS1", "XDR1", "XZC1", "XST1", "XFT1", "XTB1", "XZT1"],
      (4, 8, 5, 4), 3.0, 3.6),
-    (["XDC0", "XDI0", "XDC1", "XDI1", "XTN0", "XTN1", "XFT0", "XFT1", "XFT2", "XFT3",
-      "XTN2", "XTN3", "XDC2", "XDI2", "XDC3", "XDI3"],
-     (4, 11, 8, 2), 3.0, 3.6),
-    (["XG1", "XG0", "XFG1", "XFG0", "XNX1", "XNX0", "XADN", "XADE", "XAPN", "XAPE",
-      "XSTB", "XFST", "XFAD", "XFAN", "XADI", "XADV",
-      "XPDB", "XSWT", "XRPT", "XRNT", "XPDT"],
+    (["XRG2", "XFS2", "XDR2", "XZC2", "XST2", "XFT2", "XTB2", "XZT2",
+      "XRG3", "XFS3", "XDR3", "XZC3", "XST3", "XFT3", "XTB3", "XZT3"],
+     (4, 8, 5, 4), 3.0, 3.6),
+    (["XQ2", "XAV0", "XFV0", "XZV0", "XAV1", "XFV1", "XZV1", "XAV2", "XFV2", "XZV2",
+      "XAV3", "XFV3", "XZV3", "XPDB", "XSWT", "XRPT", "XRNT", "XPDT"],
      (5, 8, 5, 4), 3.0, 3.6),
 ]
 

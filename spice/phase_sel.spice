@@ -83,9 +83,9 @@ XBN   RB    R     VSS   VSS   sg13_lv_nmos  w=0.5u      l=0.13u   $ half the PMO
 * S0 = T0 + T3B (S0 + S1B S2B S3B), set when the ring is empty. The empty
 * term waits for T3 to clear, so a step out of S0 passes three PMOS.
 .subckt phase_sel_ring0 CK T0 T3B R0 RB1 RB2 RB3 X VDD VSS
-XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ step out through three in series
-XPT   A     T0    B     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ matches XPK
-XPH   B     T3B   VDD   VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ matches XPK
+XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ step out through three in series
+XPT   A     T0    B     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
+XPH   B     T3B   VDD   VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
 XP0   B     R0    C     VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group, static
 XPE1  C     RB1   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group, static
 XPE2  C     RB2   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group, static
@@ -100,9 +100,9 @@ XNE3  N3    RB3   VSS   VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ empty leg, stat
 
 * S1 = T1 + T0B S1 S0B
 .subckt phase_sel_ring1 CK T1 T0B R1 RB0 X VDD VSS
-XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ step out through three or four in series
-XPT   A     T1    B     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ matches XPK
-XPH   B     T0B   VDD   VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ hold group
+XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ step out through three in series
+XPT   A     T1    B     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
+XPH   B     T0B   VDD   VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
 XP1   B     R1    VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
 XP0   B     RB0   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
 XNT   X     T1    VSS   VSS   sg13_lv_nmos  w=0.8u   l=0.13u   $ step into S1, timed
@@ -113,9 +113,9 @@ XN0   N2    RB0   VSS   VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ hold leg, stati
 
 * S2 = T2 + T1B S2 S0B S1B
 .subckt phase_sel_ring2 CK T2 T1B R2 RB0 RB1 X VDD VSS
-XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ step out through three or four in series
-XPT   A     T2    B     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ matches XPK
-XPH   B     T1B   VDD   VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ hold group
+XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ step out through three in series
+XPT   A     T2    B     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
+XPH   B     T1B   VDD   VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
 XP2   B     R2    VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
 XP0   B     RB0   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
 XP1   B     RB1   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
@@ -128,9 +128,9 @@ XN1   N3    RB1   VSS   VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ hold leg, stati
 
 * S3 = T3 + T2B S3 S0B S1B S2B
 .subckt phase_sel_ring3 CK T3 T2B R3 RB0 RB1 RB2 X VDD VSS
-XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ step out through three or four in series
-XPT   A     T3    B     VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ matches XPK
-XPH   B     T2B   VDD   VDD   sg13_lv_pmos  w=1.2u   l=0.13u   $ hold group
+XPK   X     CK    A     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ step out through three in series
+XPT   A     T3    B     VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
+XPH   B     T2B   VDD   VDD   sg13_lv_pmos  w=1.6u   l=0.13u   $ matches XPK
 XP3   B     R3    VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
 XP0   B     RB0   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
 XP1   B     RB1   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ hold group
@@ -146,15 +146,15 @@ XN2   N4    RB2   VSS   VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ hold leg, stati
 * Step flip-flop input stage: X = not (ADV and MC and A and NB). ADV comes
 * last and sits next to X.
 .subckt phase_sel_step CK ADV MC A NB X VDD VSS
-XPK   X     CK    P1    VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XPV   P1    ADV   VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XPM   P1    MC    VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XPA   P1    A     VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XPN   P1    NB    VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XNV   X     ADV   N1    VSS   sg13_lv_nmos  w=0.8u   l=0.13u   $ per instance
-XNM   N1    MC    N2    VSS   sg13_lv_nmos  w=0.8u   l=0.13u   $ per instance
-XNA   N2    A     N3    VSS   sg13_lv_nmos  w=0.8u   l=0.13u   $ per instance
-XNN   N3    NB    VSS   VSS   sg13_lv_nmos  w=0.8u   l=0.13u   $ per instance
+XPK   X     CK    P1    VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
+XPV   P1    ADV   VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
+XPM   P1    MC    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
+XPA   P1    A     VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
+XPN   P1    NB    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
+XNV   X     ADV   N1    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
+XNM   N1    MC    N2    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
+XNA   N2    A     N3    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
+XNN   N3    NB    VSS   VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
 .ends phase_sel_step
 
 * Input stage X = not (A and B) of the ADV flip-flop.
@@ -238,32 +238,43 @@ XZC2  Z2    PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 XZC3  Z3    PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
 
 * ---- step request ----------------------------------------------------------
-* ADV is high in the third CK period of each FPRE period. XFV takes the
-* state of the second (Q1 low, Q2 high) on the third CK edge, because the
-* TSPC outputs of the third period itself settle too late.
-XQ2   Q2B   Q2    VDD   VSS   phase_sel_inv  wn=0.3u  wp=0.6u   $ one input stage, not timed
-XAV   CK    Q1B   Q2    XV    VDD   VSS   phase_sel_and2
-XFV   XV    CK    ZV    ADV   VDD   VSS   phase_sel_tspc  wz=1.5u  wq=3u   $ four step inputs and 6 fF
-XZCV  ZV    PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
+* ADV(j) is high in the third CK period of each FPRE period while phase j+1
+* is selected. It takes the state of the second CK period (Q1 low, Q2 high)
+* on converter j+1, which starts phase j+1, because the TSPC outputs of the
+* third period itself settle too late. Only Q1 changes before that edge. A
+* clock from the converters keeps these flip-flops off CK.
+XQ2   Q2B   Q2    VDD   VSS   phase_sel_inv  wn=0.3u  wp=0.6u   $ four input stages, not timed
+XAV0  CQS   Q1B   Q2    XV0   VDD   VSS   phase_sel_and2
+XAV1  CIBS  Q1B   Q2    XV1   VDD   VSS   phase_sel_and2
+XAV2  CQBS  Q1B   Q2    XV2   VDD   VSS   phase_sel_and2
+XAV3  CIS   Q1B   Q2    XV3   VDD   VSS   phase_sel_and2
+XFV0  XV0   CQS   ZV0   ADV0  VDD   VSS   phase_sel_tspc  wy=0.8u  wz=0.8u  wq=0.8u   $ one step input, three input periods ahead
+XFV1  XV1   CIBS  ZV1   ADV1  VDD   VSS   phase_sel_tspc  wy=0.8u  wz=0.8u  wq=0.8u   $ one step input, three input periods ahead
+XFV2  XV2   CQBS  ZV2   ADV2  VDD   VSS   phase_sel_tspc  wy=0.8u  wz=0.8u  wq=0.8u   $ one step input, three input periods ahead
+XFV3  XV3   CIS   ZV3   ADV3  VDD   VSS   phase_sel_tspc  wy=0.8u  wz=0.8u  wq=0.8u   $ one step input, three input periods ahead
+XZV0  ZV0   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
+XZV1  ZV1   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
+XZV2  ZV2   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
+XZV3  ZV3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
 
 * ---- step flip-flops ---------------------------------------------------------
 * T(j) steps the selection from phase j+1 to phase j. It is taken on
 * converter j, one input period before phase j+1 starts, while S(j+1) is
 * set and S(j+2) clear, so S(j) takes it two input periods later and S(j+1)
-* clears on the edge after. It is reloaded on every edge, and ADV has fallen
-* by the next one, which ends the step.
-XST0  CIS   ADV   MC    R1    RB2   XT0   VDD   VSS   phase_sel_step
-XST1  CQS   ADV   MC    R2    RB3   XT1   VDD   VSS   phase_sel_step
-XST2  CIBS  ADV   MC    R3    RB0   XT2   VDD   VSS   phase_sel_step
-XST3  CQBS  ADV   MC    R0    RB1   XT3   VDD   VSS   phase_sel_step
-XFT0  XT0   CIS   ZT0   T0    VDD   VSS   phase_sel_tspc  wq=1u   $ two ring inputs and an inverter
-XFT1  XT1   CQS   ZT1   T1    VDD   VSS   phase_sel_tspc  wq=1u   $ two ring inputs and an inverter
-XFT2  XT2   CIBS  ZT2   T2    VDD   VSS   phase_sel_tspc  wq=1u   $ two ring inputs and an inverter
-XFT3  XT3   CQBS  ZT3   T3    VDD   VSS   phase_sel_tspc  wq=1u   $ two ring inputs and an inverter
-XTB0  T0    T0B   VDD   VSS   phase_sel_inv  wn=0.5u  wp=1u     $ one hold leg, three input periods to the clock
-XTB1  T1    T1B   VDD   VSS   phase_sel_inv  wn=0.5u  wp=1u     $ one hold leg, three input periods to the clock
-XTB2  T2    T2B   VDD   VSS   phase_sel_inv  wn=0.5u  wp=1u     $ one hold leg, three input periods to the clock
-XTB3  T3    T3B   VDD   VSS   phase_sel_inv  wn=0.5u  wp=1u     $ one hold leg, three input periods to the clock
+* clears on the edge after. It is reloaded on every edge, and ADV(j) has
+* fallen by the next one, which ends the step.
+XST0  CIS   ADV0  MC    R1    RB2   XT0   VDD   VSS   phase_sel_step
+XST1  CQS   ADV1  MC    R2    RB3   XT1   VDD   VSS   phase_sel_step
+XST2  CIBS  ADV2  MC    R3    RB0   XT2   VDD   VSS   phase_sel_step
+XST3  CQBS  ADV3  MC    R0    RB1   XT3   VDD   VSS   phase_sel_step
+XFT0  XT0   CIS   ZT0   T0    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
+XFT1  XT1   CQS   ZT1   T1    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
+XFT2  XT2   CIBS  ZT2   T2    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
+XFT3  XT3   CQBS  ZT3   T3    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
+XTB0  T0    T0B   VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u   $ one hold leg, three input periods to the clock
+XTB1  T1    T1B   VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u   $ one hold leg, three input periods to the clock
+XTB2  T2    T2B   VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u   $ one hold leg, three input periods to the clock
+XTB3  T3    T3B   VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u   $ one hold leg, three input periods to the clock
 XZT0  ZT0   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
 XZT1  ZT1   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
 XZT2  ZT2   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
@@ -273,7 +284,7 @@ XZT3  ZT3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 * Dense floorplan, five rows of 5.8 um on shared rails, 48 um wide (1390 um2).
 *
 *   row   tiles, left to right
-*   5     XPDB, XQ2, XAV, XFV, reset devices
+*   5     XPDB, XQ2, XAV0 to XAV3, XFV0 to XFV3, reset devices
 *   4     select tile 2 (XRG2, XFS2, XDR2), XST2 and XFT2, select tile 3, XST3 and XFT3
 *   3     select tile 0, XST0 and XFT0, select tile 1, XST1 and XFT1
 *   2     converter drivers of I and Q, XMX0 to XMX3, XMXO, converter drivers of IB and QB
@@ -285,13 +296,15 @@ XZT3  ZT3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 *   CI, CQ, CIB, CQB       15    3     two NAND3s in the same row
 *   CIS, CQIS, CIBS, CQBS  20    4     a select tile and a step flip-flop one or two rows up
 *   XB0 to XB3             10    2
-*   CK                     10    2     to the selector edge and XAV
+*   CK                     10    2     to the selector edge
 *   S0 to S3               15    3     one or two rows down to the NAND3
 *   R0 to R3, RB0 to RB3   30    6     ring tiles and step flip-flops in rows 3 and 4
 *   T0 to T3               15    3     two neighbouring ring tiles
 *   T0B to T3B             10    2     the next ring tile
-*   ADV, MC                30    6     all four step flip-flops
-*   Q1B, Q2B, Q2           10    2     inside the selector
+*   ADV0 to ADV3           10    2     the step flip-flop beside it
+*   MC                     30    6     all four step flip-flops
+*   Q1B, Q2                30    6     all four ADV flip-flops
+*   Q2B                    10    2
 *   PD, PDB                40    8     every reset device and converter
 *   X, Y, Z of each flip-flop     2     inner nets, as drawn on this machine
 Xw_ci   CI    VSS   cparasitic c=3f
@@ -327,11 +340,14 @@ Xw_t0b  T0B   VSS   cparasitic c=2f
 Xw_t1b  T1B   VSS   cparasitic c=2f
 Xw_t2b  T2B   VSS   cparasitic c=2f
 Xw_t3b  T3B   VSS   cparasitic c=2f
-Xw_adv  ADV   VSS   cparasitic c=6f
+Xw_adv0 ADV0  VSS   cparasitic c=2f
+Xw_adv1 ADV1  VSS   cparasitic c=2f
+Xw_adv2 ADV2  VSS   cparasitic c=2f
+Xw_adv3 ADV3  VSS   cparasitic c=2f
 Xw_mc   MC    VSS   cparasitic c=6f
-Xw_q1b  Q1B   VSS   cparasitic c=2f
+Xw_q1b  Q1B   VSS   cparasitic c=6f
 Xw_q2b  Q2B   VSS   cparasitic c=2f
-Xw_q2   Q2    VSS   cparasitic c=2f
+Xw_q2   Q2    VSS   cparasitic c=6f
 Xw_pd   PD    VSS   cparasitic c=8f
 Xw_pdb  PDB   VSS   cparasitic c=8f
 Xw_x0   X0    VSS   cparasitic c=2f
@@ -342,5 +358,8 @@ Xw_xt0  XT0   VSS   cparasitic c=2f
 Xw_xt1  XT1   VSS   cparasitic c=2f
 Xw_xt2  XT2   VSS   cparasitic c=2f
 Xw_xt3  XT3   VSS   cparasitic c=2f
-Xw_xv   XV    VSS   cparasitic c=2f
+Xw_xv0  XV0   VSS   cparasitic c=2f
+Xw_xv1  XV1   VSS   cparasitic c=2f
+Xw_xv2  XV2   VSS   cparasitic c=2f
+Xw_xv3  XV3   VSS   cparasitic c=2f
 .ends phase_sel
