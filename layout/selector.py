@@ -38,7 +38,7 @@ ROWS = [
     (["XRG2", "XFS2", "XDR2", "XZC2", "XST2", "XFT2", "XTB2", "XZT2",
       "XRG3", "XFS3", "XDR3", "XZC3", "XST3", "XFT3", "XTB3", "XZT3"],
      (4, 8, 5, 4), 3.0, 3.6),
-    (["XQ2", "XAV0", "XFV0", "XZV0", "XAV1", "XFV1", "XZV1", "XAV2", "XFV2", "XZV2",
+    (["XAV0", "XFV0", "XZV0", "XAV1", "XFV1", "XZV1", "XAV2", "XFV2", "XZV2",
       "XAV3", "XFV3", "XZV3", "XPDB", "XSWT", "XRPT", "XRNT", "XPDT"],
      (5, 8, 5, 4), 3.0, 3.6),
 ]

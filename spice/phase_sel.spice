@@ -54,7 +54,7 @@ XNA2  N3    A     VSS   VSS   sg13_lv_nmos  w={wn/2}  l=0.13u  $ per instance, h
 * Back end taken on the rising edge of CK: Z = not D and Q = D. Z floats
 * while CK is low, which is safe because every clock here runs at fin/4
 * whenever PD is low.
-.subckt phase_sel_tspc X CK Z Q VDD VSS wy=1.2u wz=1.2u wq=1.2u
+.subckt phase_sel_tspc X CK Z Q VDD VSS wy=1.2u wz=1.2u wq=1.2u wqn=0.6u
 XP3   Y     CK    VDD   VDD   sg13_lv_pmos  w={wy}      l=0.13u   $ per instance, precharges Y within one input period
 XN3   Y     CK    B     VSS   sg13_lv_nmos  w={wy}      l=0.13u   $ clocked device on top keeps X from being pulled down
 XN2   B     X     VSS   VSS   sg13_lv_nmos  w={wy}      l=0.13u   $ matches XN3
@@ -62,7 +62,7 @@ XP4   Z     Y     VDD   VDD   sg13_lv_pmos  w={wz*5/3}  l=0.13u   $ as fast as X
 XN4   Z     CK    C     VSS   sg13_lv_nmos  w={wz}      l=0.13u   $ per instance
 XN5   C     Y     VSS   VSS   sg13_lv_nmos  w={wz}      l=0.13u   $ matches XN4
 XQP   Q     Z     VDD   VDD   sg13_lv_pmos  w={wq}      l=0.13u   $ per instance
-XQN   Q     Z     VSS   VSS   sg13_lv_nmos  w={wq/2}    l=0.13u   $ half the PMOS
+XQN   Q     Z     VSS   VSS   sg13_lv_nmos  w={wqn}     l=0.13u   $ per instance
 Xw_y  Y     VSS   cparasitic c=2f
 Xw_z  Z     VSS   cparasitic c=2f
 .ends phase_sel_tspc
@@ -143,28 +143,17 @@ XN1   N3    RB1   N4    VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ hold leg, stati
 XN2   N4    RB2   VSS   VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ hold leg, static
 .ends phase_sel_ring3
 
-* Step flip-flop input stage: X = not (ADV and MC and A and NB). ADV comes
-* last and sits next to X.
-.subckt phase_sel_step CK ADV MC A NB X VDD VSS
+* Input stage X = not (A and B and C) of the ADV and step flip-flops. A
+* comes last and sits next to X.
+.subckt phase_sel_and3 CK A B C X VDD VSS
 XPK   X     CK    P1    VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
-XPV   P1    ADV   VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
-XPM   P1    MC    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
 XPA   P1    A     VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
-XPN   P1    NB    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
-XNV   X     ADV   N1    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
-XNM   N1    MC    N2    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
-XNA   N2    A     N3    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
-XNN   N3    NB    VSS   VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
-.ends phase_sel_step
-
-* Input stage X = not (A and B) of the ADV flip-flop.
-.subckt phase_sel_and2 CK A B X VDD VSS
-XPK   X     CK    P1    VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XPA   P1    A     VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XPB   P1    B     VDD   VDD   sg13_lv_pmos  w=0.6u   l=0.13u   $ per instance
-XNA   X     A     N1    VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ per instance
-XNB   N1    B     VSS   VSS   sg13_lv_nmos  w=0.4u   l=0.13u   $ per instance
-.ends phase_sel_and2
+XPB   P1    B     VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
+XPC   P1    C     VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ per instance
+XNA   X     A     N1    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
+XNB   N1    B     N2    VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
+XNC   N2    C     VSS   VSS   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
+.ends phase_sel_and3
 
 * ----------------------------------------------------------------------------
 * CML-to-CMOS converter
@@ -180,7 +169,7 @@ XI1   G     A     VDD   VSS   phase_sel_inv  wn=1u  wp=2u       $ copied four ti
 XG2   A     PD    B     VDD   VSS   phase_sel_nor2  wn=0.6u  wp=2.4u   $ one inverter
 XO1   B     BN    VDD   VSS   phase_sel_inv  wn=1.6u  wp=3.2u    $ taper into both drivers
 XO2   BN    OUT   VDD   VSS   phase_sel_inv  wn=3u    wp=6u      $ two NAND3 inputs and 3 fF, 50 ps edges at ss_hot
-XO3   BN    OUTS  VDD   VSS   phase_sel_inv  wn=2u    wp=4u      $ two flip-flop clocks and 4 fF
+XO3   BN    OUTS  VDD   VSS   phase_sel_inv  wn=3u    wp=6u      $ three flip-flop clocks and 4 fF
 .ends phase_sel_conv
 
 * ----------------------------------------------------------------------------
@@ -190,7 +179,7 @@ XO3   BN    OUTS  VDD   VSS   phase_sel_inv  wn=2u    wp=4u      $ two flip-flop
 .subckt phase_sel I IB Q QB MC Q1B Q2B PD CK VDD VSS
 
 * ---- power-down and converter bias -----------------------------------------
-XPDB  PD    PDB   VDD   VSS   phase_sel_inv  wn=0.4u  wp=0.8u    $ five reset gates
+XPDB  PD    PDB   VDD   VSS   phase_sel_inv  wn=0.4u  wp=0.8u    $ eleven reset devices, not timed
 * The replica is four converter inverters in parallel, so that VTRIP and the
 * converter inputs settle within 8 ns of PD release even at ss_cold.
 XSWT  VT    PD    VDD   VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=2  $ wide, so the replica sees nearly VDD
@@ -223,10 +212,10 @@ XRG0  CIBS  T0    T3B   R0    RB1   RB2   RB3   X0    VDD   VSS   phase_sel_ring
 XRG1  CQBS  T1    T0B   R1    RB0   X1    VDD   VSS   phase_sel_ring1
 XRG2  CIS   T2    T1B   R2    RB0   RB1   X2    VDD   VSS   phase_sel_ring2
 XRG3  CQS   T3    T2B   R3    RB0   RB1   RB2   X3    VDD   VSS   phase_sel_ring3
-XFS0  X0    CIBS  Z0    S0    VDD   VSS   phase_sel_tspc
-XFS1  X1    CQBS  Z1    S1    VDD   VSS   phase_sel_tspc
-XFS2  X2    CIS   Z2    S2    VDD   VSS   phase_sel_tspc
-XFS3  X3    CQS   Z3    S3    VDD   VSS   phase_sel_tspc
+XFS0  X0    CIBS  Z0    S0    VDD   VSS   phase_sel_tspc  wy=1.6u  wz=1.6u  wqn=1u   $ a select clears within two input periods
+XFS1  X1    CQBS  Z1    S1    VDD   VSS   phase_sel_tspc  wy=1.6u  wz=1.6u  wqn=1u   $ a select clears within two input periods
+XFS2  X2    CIS   Z2    S2    VDD   VSS   phase_sel_tspc  wy=1.6u  wz=1.6u  wqn=1u   $ a select clears within two input periods
+XFS3  X3    CQS   Z3    S3    VDD   VSS   phase_sel_tspc  wy=1.6u  wz=1.6u  wqn=1u   $ a select clears within two input periods
 XDR0  Z0    R0    RB0   VDD   VSS   phase_sel_drive
 XDR1  Z1    R1    RB1   VDD   VSS   phase_sel_drive
 XDR2  Z2    R2    RB2   VDD   VSS   phase_sel_drive
@@ -238,16 +227,16 @@ XZC2  Z2    PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 XZC3  Z3    PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z against leakage
 
 * ---- step request ----------------------------------------------------------
-* ADV(j) is high in the third CK period of each FPRE period while phase j+1
-* is selected. It takes the state of the second CK period (Q1 low, Q2 high)
-* on converter j+1, which starts phase j+1, because the TSPC outputs of the
-* third period itself settle too late. Only Q1 changes before that edge. A
+* ADV(j) is high in the first CK period of each FPRE period while phase j+1
+* is selected and MC is high. It takes the state of the last CK period
+* (Q1 and Q2 low) on converter j+1, which starts phase j+1 and so the CK
+* period itself, because the TSPC outputs of the first period settle too
+* late. Q1 alone changes before that edge, one full CK period earlier. A
 * clock from the converters keeps these flip-flops off CK.
-XQ2   Q2B   Q2    VDD   VSS   phase_sel_inv  wn=0.3u  wp=0.6u   $ four input stages, not timed
-XAV0  CQS   Q1B   Q2    XV0   VDD   VSS   phase_sel_and2
-XAV1  CIBS  Q1B   Q2    XV1   VDD   VSS   phase_sel_and2
-XAV2  CQBS  Q1B   Q2    XV2   VDD   VSS   phase_sel_and2
-XAV3  CIS   Q1B   Q2    XV3   VDD   VSS   phase_sel_and2
+XAV0  CQS   Q1B   Q2B   MC    XV0   VDD   VSS   phase_sel_and3
+XAV1  CIBS  Q1B   Q2B   MC    XV1   VDD   VSS   phase_sel_and3
+XAV2  CQBS  Q1B   Q2B   MC    XV2   VDD   VSS   phase_sel_and3
+XAV3  CIS   Q1B   Q2B   MC    XV3   VDD   VSS   phase_sel_and3
 XFV0  XV0   CQS   ZV0   ADV0  VDD   VSS   phase_sel_tspc  wy=0.8u  wz=0.8u  wq=0.8u   $ one step input, three input periods ahead
 XFV1  XV1   CIBS  ZV1   ADV1  VDD   VSS   phase_sel_tspc  wy=0.8u  wz=0.8u  wq=0.8u   $ one step input, three input periods ahead
 XFV2  XV2   CQBS  ZV2   ADV2  VDD   VSS   phase_sel_tspc  wy=0.8u  wz=0.8u  wq=0.8u   $ one step input, three input periods ahead
@@ -262,11 +251,13 @@ XZV3  ZV3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 * converter j, one input period before phase j+1 starts, while S(j+1) is
 * set and S(j+2) clear, so S(j) takes it two input periods later and S(j+1)
 * clears on the edge after. It is reloaded on every edge, and ADV(j) has
-* fallen by the next one, which ends the step.
-XST0  CIS   ADV0  MC    R1    RB2   XT0   VDD   VSS   phase_sel_step
-XST1  CQS   ADV1  MC    R2    RB3   XT1   VDD   VSS   phase_sel_step
-XST2  CIBS  ADV2  MC    R3    RB0   XT2   VDD   VSS   phase_sel_step
-XST3  CQBS  ADV3  MC    R0    RB1   XT3   VDD   VSS   phase_sel_step
+* fallen by the next one, which ends the step. The step shortens the second
+* CK period, so the CK edge that starts each FPRE period follows a whole
+* CK period; after a short one the first TSPC stage is up to 180 ps slower.
+XST0  CIS   ADV0  R1    RB2   XT0   VDD   VSS   phase_sel_and3
+XST1  CQS   ADV1  R2    RB3   XT1   VDD   VSS   phase_sel_and3
+XST2  CIBS  ADV2  R3    RB0   XT2   VDD   VSS   phase_sel_and3
+XST3  CQBS  ADV3  R0    RB1   XT3   VDD   VSS   phase_sel_and3
 XFT0  XT0   CIS   ZT0   T0    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
 XFT1  XT1   CQS   ZT1   T1    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
 XFT2  XT2   CIBS  ZT2   T2    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
@@ -284,7 +275,7 @@ XZT3  ZT3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 * Dense floorplan, five rows of 5.8 um on shared rails, 48 um wide (1390 um2).
 *
 *   row   tiles, left to right
-*   5     XPDB, XQ2, XAV0 to XAV3, XFV0 to XFV3, reset devices
+*   5     XPDB, XAV0 to XAV3, XFV0 to XFV3, their reset devices
 *   4     select tile 2 (XRG2, XFS2, XDR2), XST2 and XFT2, select tile 3, XST3 and XFT3
 *   3     select tile 0, XST0 and XFT0, select tile 1, XST1 and XFT1
 *   2     converter drivers of I and Q, XMX0 to XMX3, XMXO, converter drivers of IB and QB
@@ -294,7 +285,7 @@ XZT3  ZT3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 *
 *   net                    um    fF
 *   CI, CQ, CIB, CQB       15    3     two NAND3s in the same row
-*   CIS, CQIS, CIBS, CQBS  20    4     a select tile and a step flip-flop one or two rows up
+*   CIS, CQS, CIBS, CQBS   25    5     a select tile, a step and an ADV flip-flop, one to three rows up
 *   XB0 to XB3             10    2
 *   CK                     10    2     to the selector edge
 *   S0 to S3               15    3     one or two rows down to the NAND3
@@ -302,19 +293,17 @@ XZT3  ZT3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 *   T0 to T3               15    3     two neighbouring ring tiles
 *   T0B to T3B             10    2     the next ring tile
 *   ADV0 to ADV3           10    2     the step flip-flop beside it
-*   MC                     30    6     all four step flip-flops
-*   Q1B, Q2                30    6     all four ADV flip-flops
-*   Q2B                    10    2
+*   Q1B, Q2B, MC           30    6     all four ADV flip-flops
 *   PD, PDB                40    8     every reset device and converter
 *   X, Y, Z of each flip-flop     2     inner nets, as drawn on this machine
 Xw_ci   CI    VSS   cparasitic c=3f
 Xw_cq   CQ    VSS   cparasitic c=3f
 Xw_cib  CIB   VSS   cparasitic c=3f
 Xw_cqb  CQB   VSS   cparasitic c=3f
-Xw_cis  CIS   VSS   cparasitic c=4f
-Xw_cqs  CQS   VSS   cparasitic c=4f
-Xw_cibs CIBS  VSS   cparasitic c=4f
-Xw_cqbs CQBS  VSS   cparasitic c=4f
+Xw_cis  CIS   VSS   cparasitic c=5f
+Xw_cqs  CQS   VSS   cparasitic c=5f
+Xw_cibs CIBS  VSS   cparasitic c=5f
+Xw_cqbs CQBS  VSS   cparasitic c=5f
 Xw_xb0  XB0   VSS   cparasitic c=2f
 Xw_xb1  XB1   VSS   cparasitic c=2f
 Xw_xb2  XB2   VSS   cparasitic c=2f
@@ -346,8 +335,7 @@ Xw_adv2 ADV2  VSS   cparasitic c=2f
 Xw_adv3 ADV3  VSS   cparasitic c=2f
 Xw_mc   MC    VSS   cparasitic c=6f
 Xw_q1b  Q1B   VSS   cparasitic c=6f
-Xw_q2b  Q2B   VSS   cparasitic c=2f
-Xw_q2   Q2    VSS   cparasitic c=6f
+Xw_q2b  Q2B   VSS   cparasitic c=6f
 Xw_pd   PD    VSS   cparasitic c=8f
 Xw_pdb  PDB   VSS   cparasitic c=8f
 Xw_x0   X0    VSS   cparasitic c=2f
