@@ -48,15 +48,17 @@ CCK   fpre_buf 0 20f
 * ---- forced state -----------------------------------------------------------
 * Bit k of sel is S(k), so sel = 10 sets S1 and S3. Z of each flip-flop is
 * the inverse of its output. step = 1 forces every step flip-flop high.
-.param zs0={vdd*(1 - (floor(sel/1) - 2*floor(sel/2)))}
-.param zs1={vdd*(1 - (floor(sel/2) - 2*floor(sel/4)))}
-.param zs2={vdd*(1 - (floor(sel/4) - 2*floor(sel/8)))}
-.param zs3={vdd*(1 - (floor(sel/8) - 2*floor(sel/16)))}
-.param zt={vdd*(1 - step)}
+.param state={sel} stepping={step}
+.param zs0={vdd*(1 - (floor(state/1) - 2*floor(state/2)))}
+.param zs1={vdd*(1 - (floor(state/2) - 2*floor(state/4)))}
+.param zs2={vdd*(1 - (floor(state/4) - 2*floor(state/8)))}
+.param zs3={vdd*(1 - (floor(state/8) - 2*floor(state/16)))}
+.param zt={vdd*(1 - stepping)}
 .ic v(xcore.xsel.z0)={zs0} v(xcore.xsel.z1)={zs1} v(xcore.xsel.z2)={zs2} v(xcore.xsel.z3)={zs3}
 .ic v(xcore.xsel.zt0)={zt} v(xcore.xsel.zt1)={zt} v(xcore.xsel.zt2)={zt} v(xcore.xsel.zt3)={zt}
 * ADV and both TSPC stages low, as PD would leave them
-.ic v(xcore.xsel.zv)={vdd} v(xcore.xtspc1.z)=0 v(xcore.xtspc2.z)=0
+.ic v(xcore.xsel.zv0)={vdd} v(xcore.xsel.zv1)={vdd} v(xcore.xsel.zv2)={vdd} v(xcore.xsel.zv3)={vdd}
+.ic v(xcore.xtspc1.z)=0 v(xcore.xtspc2.z)=0
 
 * ---- run --------------------------------------------------------------------
 .save v(fpre) v(xcore.ck)

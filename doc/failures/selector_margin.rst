@@ -15,3 +15,20 @@ The selector was rebuilt around these paths.
 A stacked NAND4 brought back the fault of the earlier note on multiplexer symmetry: the phase on the bottom input charged three internal nodes and reached CK 32 ps late. Its NMOS stack is now split into two halves in opposite order.
 
 The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, commit e87865b) now gives miscount 0 at 4.5, 5.05, 5.6 and 6.2 GHz with MC at 0 and 1. At 5.6 GHz with MC = 1 the least step margin is 121 ps and the least CK high time 280 ps. At 6.2 GHz they are 76 ps and 230 ps. The wider selector raised the standby current at ff_hot from 2.80 to 3.83 uA (standby bench, BAND 0, commit 0436a87).
+
+Ring Selector
+-------------
+
+The Gray pointer, its decode, the target register and the step-request pair were replaced by the one-hot select ring, whose step path is described in the note on the ring step path. Its margins at ss_hot on the schematic with the dense-floorplan wire loads are listed below (signoff sim of the core bench, MC = 1, commit 59002c8).
+
+==============================  ==========  ==========
+Figure                          5.6 GHz     6.2 GHz
+==============================  ==========  ==========
+select margin, nominal          121.7 ps    86.2 ps
+step margin, nominal            145.2 ps    111.0 ps
+least CK high time, nominal     276.8 ps    242.2 ps
+select margin, four samples     94-112 ps   57-74 ps
+miscount, four samples          0           3-6
+==============================  ==========  ==========
+
+At 6.2 GHz under mismatch the ring still steps in time, but in each sample the CK pulses of one phase shrink to 160 to 210 ps and 0.70 to 0.86 V, and the first TSPC stage misses some of them. The multiplexer and the converters set that limit, not the ring.
