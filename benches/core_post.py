@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import bisect
 import os
 import sys
 
@@ -105,6 +104,8 @@ def step_margins(times, step, clock, vdd, start, stop):
 
 def mean_current(times, current, start, stop):
     """Time average of a supply current over [start, stop], trapezoidal."""
+    if times[0] > start or times[-1] < stop:
+        raise edges.EdgeError("the current does not cover the window")
     total = 0.0
     for k in range(1, len(times)):
         t0, t1 = max(times[k - 1], start), min(times[k], stop)
@@ -114,8 +115,6 @@ def mean_current(times, current, start, stop):
         i0 = current[k - 1] + (current[k] - current[k - 1]) * (t0 - times[k - 1]) / span
         i1 = current[k - 1] + (current[k] - current[k - 1]) * (t1 - times[k - 1]) / span
         total += (i0 + i1) / 2 * (t1 - t0)
-    if times[0] > start or times[-1] < stop:
-        raise edges.EdgeError("the current does not cover the window")
     return total / (stop - start)
 
 
@@ -180,6 +179,7 @@ def main(argv=None):
     print(f"select_changes = {len(setups)}")
     if setups:
         print(f"select_margin_ps = {min(setups) * 1e12:.1f}")
+    if steps:
         print(f"step_margin_ps = {min(steps) * 1e12:.1f}")
     return 0
 
