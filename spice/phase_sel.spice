@@ -167,9 +167,9 @@ XCC   IN    G     cap_cmim      w=5u     l=5u      $ 38 fF, nine times the XI1 g
 XRB   VTRIP G     VSS   rhigh         w=0.5u   l=4u      $ about 12 kohm, tau 0.5 ns for a fast wake
 XI1   G     A     VDD   VSS   phase_sel_inv  wn=1u  wp=2u       $ copied four times in the bias replica
 XG2   A     PD    B     VDD   VSS   phase_sel_nor2  wn=0.6u  wp=2.4u   $ one inverter
-XO1   B     BN    VDD   VSS   phase_sel_inv  wn=1.6u  wp=3.2u    $ taper into both drivers
-XO2   BN    OUT   VDD   VSS   phase_sel_inv  wn=3u    wp=6u      $ two NAND3 inputs and 3 fF, 50 ps edges at ss_hot
-XO3   BN    OUTS  VDD   VSS   phase_sel_inv  wn=3u    wp=6u      $ three flip-flop clocks and 4 fF
+XO1   B     BN    VDD   VSS   phase_sel_inv  wn=1.2u  wp=2.4u    $ taper into both drivers
+XO2   BN    OUT   VDD   VSS   phase_sel_inv  wn=2.4u  wp=4.8u   $ two NAND3 inputs and 3 fF, 50 ps edges at ss_hot
+XO3   BN    OUTS  VDD   VSS   phase_sel_inv  wn=2u    wp=4u      $ three flip-flop clocks and 5 fF
 .ends phase_sel_conv
 
 * ----------------------------------------------------------------------------
@@ -258,10 +258,10 @@ XST0  CIS   ADV0  R1    RB2   XT0   VDD   VSS   phase_sel_and3
 XST1  CQS   ADV1  R2    RB3   XT1   VDD   VSS   phase_sel_and3
 XST2  CIBS  ADV2  R3    RB0   XT2   VDD   VSS   phase_sel_and3
 XST3  CQBS  ADV3  R0    RB1   XT3   VDD   VSS   phase_sel_and3
-XFT0  XT0   CIS   ZT0   T0    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
-XFT1  XT1   CQS   ZT1   T1    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
-XFT2  XT2   CIBS  ZT2   T2    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
-XFT3  XT3   CQBS  ZT3   T3    VDD   VSS   phase_sel_tspc  wq=2u   $ a ring input and an inverter
+XFT0  XT0   CIS   ZT0   T0    VDD   VSS   phase_sel_tspc  wy=0.8u  wq=2u   $ a ring input and an inverter
+XFT1  XT1   CQS   ZT1   T1    VDD   VSS   phase_sel_tspc  wy=0.8u  wq=2u   $ a ring input and an inverter
+XFT2  XT2   CIBS  ZT2   T2    VDD   VSS   phase_sel_tspc  wy=0.8u  wq=2u   $ a ring input and an inverter
+XFT3  XT3   CQBS  ZT3   T3    VDD   VSS   phase_sel_tspc  wy=0.8u  wq=2u   $ a ring input and an inverter
 XTB0  T0    T0B   VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u   $ one hold leg, three input periods to the clock
 XTB1  T1    T1B   VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u   $ one hold leg, three input periods to the clock
 XTB2  T2    T2B   VDD   VSS   phase_sel_inv  wn=0.8u  wp=1.6u   $ one hold leg, three input periods to the clock
