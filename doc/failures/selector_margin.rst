@@ -19,16 +19,17 @@ The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, comm
 Ring Selector
 -------------
 
-The Gray pointer, its decode, the target register and the step-request pair were replaced by the one-hot select ring, whose step path is described in the note on the ring step path. Its margins at ss_hot on the schematic with the dense-floorplan wire loads are listed below (signoff sim of the core bench, MC = 1, commit 59002c8).
+The Gray pointer, its decode, the target register and the step-request pair were replaced by the one-hot select ring, whose step path is described in the note on the ring step path. Its margins at ss_hot on the schematic with the dense-floorplan wire loads are listed below (signoff sim of the core bench, MC = 1, commit 18a2840).
 
 ==============================  ==========  ==========
 Figure                          5.6 GHz     6.2 GHz
 ==============================  ==========  ==========
-select margin, nominal          121.7 ps    86.2 ps
-step margin, nominal            145.2 ps    111.0 ps
-least CK high time, nominal     276.8 ps    242.2 ps
-select margin, four samples     94-112 ps   57-74 ps
-miscount, four samples          0           3-6
+select margin, nominal          108.9 ps    72.1 ps
+step margin, nominal            131.0 ps    96.7 ps
+least CK high time, nominal     271.3 ps    234.5 ps
+select margin, four samples     80-98 ps    43-60 ps
+step margin, four samples       100-118 ps  64-85 ps
+miscount, four samples          0           0, 3, 6, 6
 ==============================  ==========  ==========
 
-At 6.2 GHz under mismatch the ring still steps in time, but in each sample the CK pulses of one phase shrink to 160 to 210 ps and 0.70 to 0.86 V, and the first TSPC stage misses some of them. The multiplexer and the converters set that limit, not the ring.
+At 6.2 GHz under mismatch the ring still steps in time, but the CK pulses of one phase shrink to as little as 134 ps, and the TSPC stages no longer count every CK pulse once: in the failing samples some FPRE periods hold three, five or six CK rising edges. The multiplexer and the converters set that limit, not the ring.
