@@ -7,10 +7,10 @@ Alnair prescaler core at the input range
 
 * The post script judges FPRE from t_start on, over a window of eleven
 * periods less one picosecond, so t_stop leaves room for eleven periods of
-* 16 input periods after it. At ss_hot the converters settle within 8.5 ns
-* and the ring divides correctly from 10.8 ns at 6.2 GHz, so t_start leaves
-* 1.2 ns over that.
-.param t_pd=2n t_start=12n
+* 16 input periods after it. At ss_hot the converters settle within 8.7 ns
+* of the start, and the last wrong FPRE period ends by 11.0 ns at 5.6 GHz
+* and by 12.0 ns at 6.2 GHz, so t_start leaves 1 ns over the latter.
+.param t_pd=2n t_start=13n
 .param t_stop={t_start + 11.2*16/fin}
 
 * ---- supply and reference ---------------------------------------------------
