@@ -19,12 +19,12 @@ The core bench at ss_hot (signoff sim, schematic with floorplan wire loads, comm
 Ring Selector
 -------------
 
-The Gray pointer, its decode, the target register and the step-request pair were replaced by the one-hot select ring, whose step path is described in the note on the ring step path. Its margins at ss_hot on the schematic with the dense-floorplan wire loads are listed below (signoff sim of the core bench, MC = 1, commit 18a2840).
+The Gray pointer, its decode, the target register and the step-request pair were replaced by the one-hot select ring, whose step path is described in the note on the ring step path. Its margins at ss_hot on the schematic with the dense-floorplan wire loads are listed below (signoff sim of the core bench, MC = 1, commit d122220).
 
 ==============================  ==========  ==========
 Figure                          5.6 GHz     6.2 GHz
 ==============================  ==========  ==========
-select margin, nominal          108.9 ps    72.1 ps
+select margin, nominal          108.9 ps    72.5 ps
 step margin, nominal            131.0 ps    96.7 ps
 least CK high time, nominal     271.3 ps    234.5 ps
 select margin, four samples     80-98 ps    43-60 ps
