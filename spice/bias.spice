@@ -10,16 +10,27 @@ XIP   PDB   PD    VDD   VDD   sg13_lv_pmos  w=1u    l=0.3u
 XIN   PDB   PD    VSS   VSS   sg13_lv_nmos  w=0.5u  l=0.13u
 
 * ---- Reference input -------------------------------------------------------
-XMIN  IREF  IREF  VSS   VSS   sg13_lv_nmos  w=4u    l=2u     ng=4      $ long, so its copy matches at any drain voltage
+XMIN  NIN   IREF  VSS   VSS   sg13_lv_nmos  w=4u    l=2u     ng=4      $ long, so its copy matches at any drain voltage
+XSIN  IREF  PDB   NIN   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=4      $ matches XSM1's drop
 XDIN  IREF  PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
-XM1   NPG   IREF  VSS   VSS   sg13_lv_nmos  w=1u    l=2u               $ one finger of four, IREF/4
+XM1   NM1   IREF  VSS   VSS   sg13_lv_nmos  w=1u    l=2u               $ one finger of four, IREF/4
+XSM1  NPG   PDB   NM1   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ stacks XM1 off, which leaks 27 nA alone
 
 * ---- PMOS mirror -----------------------------------------------------------
-XMP0  NPG   NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 slews the shared gates in a few ns
+XMP0  NP0   NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 slews the shared gates in a few ns
 XMPU  NPG   PDB   VDD   VDD   sg13_lv_pmos  w=1u    l=0.3u             $ PD turns the mirror off
-XMP1  VBC1  NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 to the VBC1 replica
-XMP2  VBC2  NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 to the VBC2 replica
-XMP4  VBNR  NPG   VDD   VDD   sg13_lv_pmos  w=10u   l=0.5u   ng=5      $ 5/12 IREF to the VCO replica
+XMP1  NP1   NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 to the VBC1 replica
+XMP2  NP2   NPG   VDD   VDD   sg13_lv_pmos  w=6u    l=0.5u   ng=3      $ IREF/4 to the VBC2 replica
+XMP4  NP4   NPG   VDD   VDD   sg13_lv_pmos  w=10u   l=0.5u   ng=5      $ 5/12 IREF to the VCO replica
+
+* ---- PD switches in the mirror ----------------------------------------------
+* Each mirror output would leak into its PD pull-down with the full supply
+* across it. A series switch stacks a second off device, and the diode side
+* carries the same drop, so the copies keep their ratio.
+XSP0  NPG   PD    NP0   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2
+XSP1  VBC1  PD    NP1   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2
+XSP2  VBC2  PD    NP2   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2
+XSP4  VBNR  PD    NP4   VDD   sg13_lv_pmos  w=6.6u  l=0.3u   ng=3      $ 5/3 of XSP0 for its current
 
 * ---- VCO pair replica ------------------------------------------------------
 * Two fingers against 72 in each VCO pair device, at 5/12 IREF, give the
@@ -28,7 +39,7 @@ XMP4  VBNR  NPG   VDD   VDD   sg13_lv_pmos  w=10u   l=0.5u   ng=5      $ 5/12 IR
 * current only adds harmonics and pulls the frequency down.
 XMR   VBNR  VBNR  RR    VSS   sg13_lv_nmos  w=2.7u  l=0.13u  ng=2      $ finger of the VCO NMOS pair
 XRR   RR    RS    VSS         rppd          w=0.5u  l=10.25u           $ 72 x the VCO source resistor
-XRS   RS    PDB   VSS   VSS   sg13_lv_nmos  w=0.67u l=0.13u            $ 1/72 of the footer
+XRS   RS    PDB   VSS   VSS   sg13_lv_nmos  w=0.44u l=0.13u            $ 1/72 of the footer
 XDR   VBNR  PD    VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u            $ PD pull-down
 XRBN  VBNR  VBN   VSS         rhigh         w=4u    l=0.5u             $ 0.5 kohm, low so VBN can feed the gates at wake
 XCBN  VBN   VSS               cap_cmim      w=14u   l=14u              $ 0.3 pF

@@ -27,7 +27,7 @@ XRN2  GN2   VBN   VSS         rhigh         w=0.5u  l=1.58u            $ matches
 * ff_hot with its gates at VSS.
 XRT   NS    NT    VSS         rppd          w=10u   l=2.62u            $ 75 ohm, 0.13 V at 1.8 mA
 XCT   NS    VSS               cap_cmim      w=26u   l=26u              $ 1 pF
-XFT   NT    PDB   VSS   VSS   sg13_lv_nmos  w=48u   l=0.13u  ng=24     $ about 12 ohm; wider only adds leakage
+XFT   NT    PDB   VSS   VSS   sg13_lv_nmos  w=32u   l=0.13u  ng=16     $ about 18 ohm; 48 um leaked 31 nA more at ff_hot
 
 * ---- Varactors -------------------------------------------------------------
 * Inversion-mode NMOS with the gate on the coupled node at VBV and source and
