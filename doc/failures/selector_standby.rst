@@ -40,6 +40,147 @@ The header trade
 
 Per micrometre at L = 0.35 um, the header passes 4.2 uA at 30 mV at ss_hot and leaks 1.95 nA at ff_hot. L = 0.25 um and 0.5 um are within 10 % of that product, L = 0.13 um is three times worse, and two stacked 0.13 um devices are 1.8 times worse. The selector draws 1.7 mA at 6.2 GHz at ss_hot, 0.84 mA of it in the converters and 0.40 mA in the pointer clocks (scratch core run with each part on its own supply). A drop under 15 mV would need about 800 um of header and 1.6 uA of leakage, which with the 0.96 uA of the other blocks is over the row. A switched supply can therefore meet standby only on a selector that has margin at 5.6 GHz under mismatch with about 30 mV less supply, or one that draws much less current. The next attempt must come from there, or from cutting the leakage of the always-on logic itself (stacked off devices, longer PMOS where the timing allows).
 
+Switch characterization
+-----------------------
+
+The switch was characterized again on this kit, for a selector that draws about 0.55 mA at 6.2 GHz at ss_hot. The figures below are scratch operating points of one 10 um device in five fingers, with the kit's sg13_lv models and the corner lines that signoff writes (run at commit bfb151b). On-current is taken at ss_hot (ss, 1.08 V, 125 C) with the gate fully on, and off-current at ff_hot (ff, 1.32 V, 125 C) with the gate fully off. The PMOS off-current includes the drain-to-well junction, since both come from VDD. The last column is the off-current at the full supply over the on-current at 15 mV.
+
+.. list-table:: Switch devices per micrometre of width
+   :header-rows: 1
+
+   * - Device
+     - L
+     - On at 15 mV
+     - On at 30 mV
+     - Off, rail at VSS
+     - Off, rail at 0.66 V
+     - Leakage per uA at 15 mV
+   * - PMOS header
+     - 0.13 um
+     - 5.18 uA
+     - 10.24 uA
+     - 13.65 nA
+     - 8.49 nA
+     - 2.63 nA
+   * - PMOS header
+     - 0.18 um
+     - 3.73 uA
+     - 7.37 uA
+     - 4.54 nA
+     - 3.68 nA
+     - 1.22 nA
+   * - PMOS header
+     - 0.25 um
+     - 2.76 uA
+     - 5.45 uA
+     - 2.63 nA
+     - 2.35 nA
+     - 0.95 nA
+   * - PMOS header
+     - 0.35 um
+     - 2.03 uA
+     - 4.02 uA
+     - 1.86 nA
+     - 1.71 nA
+     - 0.91 nA
+   * - PMOS header
+     - 0.5 um
+     - 1.46 uA
+     - 2.89 uA
+     - 1.39 nA
+     - 1.30 nA
+     - 0.95 nA
+   * - NMOS footer
+     - 0.13 um
+     - 14.82 uA
+     - 29.12 uA
+     - 8.12 nA
+     - 5.09 nA
+     - 0.55 nA
+   * - NMOS footer
+     - 0.18 um
+     - 11.93 uA
+     - 23.51 uA
+     - 18.65 nA
+     - 12.10 nA
+     - 1.56 nA
+   * - NMOS footer
+     - 0.25 um
+     - 9.26 uA
+     - 18.29 uA
+     - 32.86 nA
+     - 21.90 nA
+     - 3.55 nA
+   * - NMOS footer
+     - 0.35 um
+     - 6.96 uA
+     - 13.77 uA
+     - 44.04 nA
+     - 30.21 nA
+     - 6.33 nA
+   * - NMOS footer
+     - 0.5 um
+     - 5.06 uA
+     - 10.02 uA
+     - 48.53 nA
+     - 34.29 nA
+     - 9.59 nA
+
+For the NMOS footer, "rail at VSS" means the switched ground standing at VDD, with the full supply across the footer. The PMOS header at L = 0.35 um comes out within 5 % of the 4.2 uA and 1.95 nA used in the header trade above. Above 0.25 um the header's product hardly changes, and its drain-to-well junction adds 0.15 nA per micrometre at every length. The NMOS footer is best at the shortest length, because the kit's NMOS leaks more at longer L. At L = 0.13 um its drain-induced barrier lowering is strong, so a switched ground that floats to 0.66 V in standby cuts the footer's leakage by 37 %, while the long PMOS header gains little from a floating rail.
+
+For 0.55 mA at a 15 mV drop the two choices compare as follows.
+
+.. list-table:: Switch for a 0.55 mA selector
+   :header-rows: 1
+
+   * - Switch
+     - Width
+     - Off at ff_hot, full supply across
+   * - PMOS header, L = 0.35 um, rail pulled to VSS
+     - 272 um
+     - 0.50 uA
+   * - NMOS footer, L = 0.13 um
+     - 38 um
+     - 0.31 uA
+
+The decoupling on the switched rail was sized in a scratch transient at ss_hot, with the 38 um footer, an ideal capacitor across the selector's supply and a triangular load current of 0.55 mA mean. The load current is either one pulse per 645 ps (fin/4 at 6.2 GHz) with a 3 mA peak, the whole cycle's charge in one burst, or one pulse per input period of 161 ps with a 1.5 mA peak. The table gives the largest drop of the selector's supply. The mean drop is 15 to 16 mV in every case, and the 272 um header gives peak drops within 6 mV of the footer's.
+
+.. list-table:: Peak supply drop against decoupling, 0.55 mA mean at ss_hot
+   :header-rows: 1
+
+   * - Decoupling
+     - One 3 mA pulse per 645 ps
+     - One 1.5 mA pulse per 161 ps
+   * - 0.5 pF
+     - 79 mV
+     - 34 mV
+   * - 1 pF
+     - 71 mV
+     - 29 mV
+   * - 2 pF
+     - 58 mV
+     - 23 mV
+   * - 4 pF
+     - 43 mV
+     - 19 mV
+   * - 8 pF
+     - 31 mV
+     - 17 mV
+
+The selector's edges fall in every input period (four converters, each rising and falling once per fin/4 cycle), so its current is closer to the second column. 2 pF of MIM (about 1330 um2) fits over the selector's rows and holds the peak near 23 mV. Only a selector that bunches its current into one burst per cycle would need 8 pF.
+
+A footer changes the standby state of the selector. With the footer off, nothing pulls a selector node down, so every node and the switched ground itself rise towards VDD until the selector's leakage into the switched ground matches the footer's. Three consequences follow.
+
+- CK must stay low for the TSPC stages, whose reset assumes a low clock. A clamp from CK to VSS, driven from VDD, holds it, and carries the leakage of CK's pull-up devices, which sit at full supply. CK's last stage should therefore have narrow PMOS devices, or be a gate that takes the reset itself.
+- The selector's reset cannot act while the footer is off, because its NMOS pull-downs have no ground. The reset must be held for about 1 ns after PD falls, until the switched ground is down, so the ring leaves reset from a known state.
+- The converters' VTRIP replica must sit on the switched ground with the converters. It then follows their trip point through the 15 to 23 mV drop, as the cause above requires.
+
+The NMOS bulks stay on VSS (the substrate), so the selector needs a source rail apart from its bulk pin. Its inputs from the always-on blocks (MC, Q1B, Q2B) are referred to VSS. In standby those at VSS only hold the selector's gates further off.
+
+The recommended switch is the NMOS footer at L = 0.13 um, 38 um wide, with 2 pF of MIM across the selector's supply, a slow PD drive and a delayed reset. It leaks at most 0.31 uA at ff_hot, 0.19 uA less than the header for the same drop and at a seventh of the width. That leaves about 0.19 uA of the selector's 0.5 uA share for the switch's own logic and the clamped CK stage.
+
+The switch was tried in a scratch transient with a dummy selector (a ring of eleven 4 and 2 um inverters and a CK stage on the switched ground). At ff_hot with PD high it drew 0.27 uA in all, with the switched ground floating at 1.05 V. At wake the switched ground came within 50 mV of VSS 0.46 ns after PD fell at ff_hot and 0.85 ns at ss_hot, the delayed reset fell 1.4 and 2.6 ns after PD, and the inrush peaked at 8 and 4 mA.
+
 Nodes in standby with a switched supply
 ---------------------------------------
 
