@@ -29,11 +29,11 @@ XNB   M1    B     M2    SUB   sg13_lv_nmos  w={wn}   l=0.13u   $ per instance
 XNC   M2    C     VSS   SUB   sg13_lv_nmos  w={wn}   l=0.13u   $ per instance
 .ends phase_sel_nand3
 
-.subckt phase_sel_nand4s A B C D Y VDD VSS SUB wn=2u wp=1.5u
-XPA   Y     A     VDD   VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
-XPB   Y     B     VDD   VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
-XPC   Y     C     VDD   VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
-XPD   Y     D     VDD   VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
+.subckt phase_sel_nand4s A B C D Y VP VDD VSS SUB wn=2u wp=1.5u
+XPA   Y     A     VP    VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
+XPB   Y     B     VP    VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
+XPC   Y     C     VP    VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
+XPD   Y     D     VP    VDD   sg13_lv_pmos  w={wp}    l=0.13u  $ per instance
 XNA1  Y     A     M1    SUB   sg13_lv_nmos  w={wn/2}  l=0.13u  $ per instance, half stack
 XNB1  M1    B     M2    SUB   sg13_lv_nmos  w={wn/2}  l=0.13u  $ per instance, half stack
 XNC1  M2    C     M3    SUB   sg13_lv_nmos  w={wn/2}  l=0.13u  $ per instance, half stack
@@ -184,7 +184,7 @@ XO3   BN    OUTS  VDD   VSS   SUB   phase_sel_inv  wn=2u    wp=4u      $ three f
 * VDD and VSS, so they keep working with the footer off.
 XFIP  FG    PD    VDD   VDD   sg13_lv_pmos  w=2u     l=0.3u          $ weak, spreads the footer turn-on to hold the wake inrush
 XFIN  FG    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u         $ turns the footer off at once
-XFT   VSSW  FG    VSS   VSS   sg13_lv_nmos  w=48u    l=0.13u  ng=24  $ 1 mA at ss_hot in about 20 mV
+XFT   VSSW  FG    VSS   VSS   sg13_lv_nmos  w=40u    l=0.13u  ng=20  $ 1 mA at ss_hot in about 25 mV, 0.3 uA off at ff_hot
 XCD   VDD   VSSW  cap_cmim      w=36.5u  l=36.5u   $ 2.0 pF, holds the peak drop near the mean at fin/4
 
 * PDR is PD or PD delayed. It rises with PD and falls 1.4 to 2.6 ns after it,
@@ -198,8 +198,11 @@ XRN2  PDRB  PDD   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
 XROP  PDR   PDRB  VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u         $ reset wiring and four converter gates
 XRON  PDR   PDRB  VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u         $ off in standby, so narrow
 
-* CK is held low for the TSPC stages, whose reset assumes a low clock.
+* CK is held low for the TSPC stages, whose reset assumes a low clock. Its
+* NAND4 sits on VSS and behind its own header, because on VSSW its stack
+* would take VSSW down to the clamp, and its PMOS would leak 0.11 uA into it.
 XCKC  CK    PDR   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u         $ only holds CK against leakage
+XCKH  VCK   PDR   VDD   VDD   sg13_lv_pmos  w=16u    l=0.13u  ng=8   $ eight times an input PMOS, costs 22 ps of CK high time
 
 * ---- power-down and converter bias -----------------------------------------
 XPDB  PDR   PDB   VDD   VSSW  VSS   phase_sel_inv  wn=0.4u  wp=0.8u    $ eleven reset devices, not timed
@@ -227,7 +230,7 @@ XMX2  CIB   CQ    S2    XB2   VDD   VSSW  VSS   phase_sel_nand3  wn=2u    wp=0.8
 XMX3  CQB   CIB   S3    XB3   VDD   VSSW  VSS   phase_sel_nand3  wn=2u    wp=0.8u   $ one NAND4 input, 2 fF of wire
 * The NMOS stack is split into two halves in opposite order, so CK charges
 * the same internal nodes whichever input falls.
-XMXO  XB0   XB1   XB2   XB3   CK    VDD   VSS   VSS   phase_sel_nand4s  wn=2.4u  wp=2u   $ TSPC clock pins and 5 fF of wire
+XMXO  XB0   XB1   XB2   XB3   CK    VCK   VDD   VSS   VSS   phase_sel_nand4s  wn=2.4u  wp=2u   $ TSPC clock pins and 5 fF of wire
 
 * ---- select ring -----------------------------------------------------------
 * S(k) is taken on converter k-2, two input periods before phase k starts.
