@@ -30,7 +30,7 @@ CONVERTER  = ["XRB", "XI1", "XG2", "XO1", "XO2", "XO3"]
 ROWS = [
     ([cv + "." + g for cv in CONVERTERS[:2] for g in CONVERTER]
      + ["XMX0", "XMX1", "XMX2", "XMX3", "XMXO"]
-     + [cv + "." + g for cv in CONVERTERS[2:] for g in CONVERTER],
+     + [cv + "." + g for cv in CONVERTERS[2:] for g in CONVERTER] + ["XRD"],
      (5, 8, 1, 4), 4.9, 3.6),
     (["XRG0", "XFS0", "XDR0", "XZS0", "XST0", "XFT0", "XTB0", "XZT0",
       "XRG1", "XFS1", "XDR1", "XZC1", "XST1", "XFT1", "XTB1", "XZT1"],
@@ -39,7 +39,9 @@ ROWS = [
       "XRG3", "XFS3", "XDR3", "XZC3", "XST3", "XFT3", "XTB3", "XZT3"],
      (4, 8, 5, 4), 3.0, 3.6),
     (["XAV0", "XFV0", "XZV0", "XAV1", "XFV1", "XZV1", "XAV2", "XFV2", "XZV2",
-      "XAV3", "XFV3", "XZV3", "XPDB", "XSWT", "XRPT", "XRNT", "XPDT"],
+      "XAV3", "XFV3", "XZV3", "XPDB", "XSWT", "XRPT", "XRNT", "XPDT",
+      "XFIP", "XFIN", "XFT", "XRP1", "XRP2", "XRN1", "XRN2", "XROP", "XRON",
+      "XCKC", "XCKH"],
      (5, 8, 5, 4), 3.0, 3.6),
 ]
 
@@ -130,6 +132,42 @@ def draw_attempt(layout, name, tracks):
     c.stack(x_vss, y_rail, 1, 5)
     c.box("metal5", x_vss - 0.31, y_ct + bias.length, x_vss + 0.31, y_rail + 0.31)
     router.obstacles.append((x_vss - 0.4, x_vss + 0.4, y_rail - 0.3, y_rail + 0.3))
+
+    # ---- switch capacitors -----------------------------------------------------
+    # The decoupling MIM sits over the select tiles. Its top plate goes up
+    # to the top VDD rail, its bottom plate down to VSSW.
+    decap = gates["XCD"].elements[0]
+    placed.add("XCD")
+    x_cd = SPINE + 2.0
+    y_cd = y_rail + 2.0
+    c.pcell("cmim", {"w": "%gu" % decap.width, "l": "%gu" % decap.length}, x_cd, y_cd)
+    x_top = x_cd + 2.0
+    y_top = rows[-1].top - RAIL / 2
+    c.box("topmetal1", x_top - 0.82, y_cd + decap.length - 2.0, x_top + 0.82, y_top + 0.82)
+    c.top_via(x_top, y_top)
+    c.stack(x_top, y_top, 2, 5)
+    router.obstacles.append((x_top - 0.4, x_top + 0.4, y_top - 0.3, y_top + 0.3))
+
+    def vssw(x, y):
+        c.stack(x, y, 3, 5)
+        c.box("metal5", x - 0.31, y - 0.31, x + 0.31, y_cd - 0.3)
+    router.special("VSSW", TAP_Y, x_cd + 0.5, x_cd + 3.0, vssw)
+
+    delay = gates["XCR"].elements[0]
+    placed.add("XCR")
+    x_cr = x_vss + 2.0
+    y_cr = CAP_Y + 0.4
+    c.pcell("cmim", {"w": "%gu" % delay.width, "l": "%gu" % delay.length}, x_cr, y_cr)
+
+    def pdd(x, y):
+        c.stack(x, y, 3, 5)
+        c.top_via(x, y)
+        c.box("topmetal1", x - 0.82, y, x + 0.82, y_cr + 0.5)
+    router.special("PDD", BIAS_Y, x_cr + 1.5, x_cr + delay.width - 1.5, pdd)
+    x_cr_vss = x_cr + delay.width + 0.3
+    c.stack(x_cr_vss, y_rail, 1, 5)
+    c.box("metal5", x_cr_vss - 0.31, y_rail - 0.31, x_cr_vss + 0.31, y_cr + delay.length)
+    router.obstacles.append((x_cr_vss - 0.4, x_cr_vss + 0.4, y_rail - 0.3, y_rail + 0.3))
 
     # ---- ports -----------------------------------------------------------------
     x_port = width - 0.8

@@ -182,17 +182,17 @@ XO3   BN    OUTS  VDD   VSS   SUB   phase_sel_inv  wn=2u    wp=4u      $ three f
 * Every NMOS source of the selector sits on VSSW, behind the footer, while its
 * NMOS bulks stay on VSS. The devices of this group and the CK stage are on
 * VDD and VSS, so they keep working with the footer off.
-XFIP  FG    PD    VDD   VDD   sg13_lv_pmos  w=2u     l=0.3u          $ weak, spreads the footer turn-on to hold the wake inrush
+XFIP  FG    PD    VDD   VDD   sg13_lv_pmos  w=0.8u   l=0.13u         $ weak, spreads the footer turn-on to hold the wake inrush
 XFIN  FG    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u         $ turns the footer off at once
 XFT   VSSW  FG    VSS   VSS   sg13_lv_nmos  w=40u    l=0.13u  ng=20  $ 1 mA at ss_hot in about 25 mV, 0.3 uA off at ff_hot
 XCD   VDD   VSSW  cap_cmim      w=36.5u  l=36.5u   $ 2.0 pF, holds the peak drop near the mean at fin/4
 
 * PDR is PD or PD delayed. It rises with PD and falls 1.4 to 2.6 ns after it,
 * once VSSW is down, so the ring leaves reset from a full supply.
-XRD   PD    PDD   VSS   rhigh         w=0.5u   l=20u     $ 55 kohm with XCR
-XCR   PDD   VSS   cap_cmim      w=4.5u   l=4.5u    $ 30 fF
-XRP1  RP    PD    VDD   VDD   sg13_lv_pmos  w=1u     l=0.3u          $ off in standby, long for low leakage
-XRP2  PDRB  PDD   RP    VDD   sg13_lv_pmos  w=1u     l=0.3u          $ off in standby, long for low leakage
+XRD   PD    PDD   VSS   rhigh         w=0.5u   l=4u      $ about 11 kohm, as long as the row allows
+XCR   PDD   VSS   cap_cmim      w=10u    l=10u     $ 150 fF, 1.6 ns with XRD
+XRP1  RP    PD    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u         $ stacked with XRP2, off in standby
+XRP2  PDRB  PDD   RP    VDD   sg13_lv_pmos  w=0.5u   l=0.13u         $ stacked with XRP1, off in standby
 XRN1  PDRB  PD    VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
 XRN2  PDRB  PDD   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
 XROP  PDR   PDRB  VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u         $ reset wiring and four converter gates
@@ -212,7 +212,7 @@ XSWT  VT    PD    VDD   VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=2  $ wide, so t
 XRPT  VTRIP VTRIP VT    VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=4  $ four times the converter XI1
 XRNT  VTRIP VTRIP VSSW  VSS   sg13_lv_nmos  w=4u     l=0.13u  ng=4  $ four times the converter XI1
 XPDT  VTRIP PD    VSSW  VSS   sg13_lv_nmos  w=1u     l=0.13u   $ takes every converter input to VSSW in standby
-XCT   VTRIP VSSW  cap_cmim      w=4u     l=4u      $ 24 fF, the four coupled input currents cancel
+XCT   VTRIP VSS   cap_cmim      w=4u     l=4u      $ 24 fF, the four coupled input currents cancel
 
 * ---- converters ------------------------------------------------------------
 * Converter k rises at input period k of every four and is high for two.
@@ -301,11 +301,13 @@ XZT3  ZT3   PDB   VDD   VDD   sg13_lv_pmos  w=0.3u   l=0.13u   $ only holds Z ag
 * Dense floorplan, five rows of 5.8 um on shared rails, 48 um wide (1390 um2).
 *
 *   row   tiles, left to right
-*   5     XPDB, XAV0 to XAV3, XFV0 to XFV3, their reset devices
+*   5     XPDB, XAV0 to XAV3, XFV0 to XFV3, their reset devices, the ground switch
 *   4     select tile 2 (XRG2, XFS2, XDR2), XST2 and XFT2, select tile 3, XST3 and XFT3
 *   3     select tile 0, XST0 and XFT0, select tile 1, XST1 and XFT1
 *   2     converter drivers of I and Q, XMX0 to XMX3, XMXO, converter drivers of IB and QB
 *   1     input capacitors, XRB, XI1 and XG2 of each converter, the replica
+*
+* The MIM decoupling of VSSW lies over the select tiles.
 *
 * Net lengths at 0.2 fF/um with drops:
 *
