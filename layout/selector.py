@@ -115,25 +115,33 @@ def draw_attempt(layout, name, tracks):
         c.hwire("metal4", SPINE, x_island_end, y_shield)
         c.stack(SPINE + 0.4, y_shield, 1, 4)
 
-    # ---- replica capacitor -----------------------------------------------------
-    bias = gates["XCT"].elements[0]
-    placed.add("XCT")
-    x_ct = max(x_cap) + CAP_SIDE + 1.9
-    y_ct = CAP_Y + 0.4
-    c.pcell("cmim", {"w": "%gu" % bias.width, "l": "%gu" % bias.length}, x_ct, y_ct)
-
-    def vtrip(x, y):
-        c.stack(x, y, 3, 5)
-        c.top_via(x, y)
-        c.box("topmetal1", x - 0.82, y, x + 0.82, y_ct + 0.5)
-    router.special("VTRIP", BIAS_Y, x_ct + 1.0, x_ct + bias.width - 1.0, vtrip)
+    # ---- capacitors to VSS -----------------------------------------------------
+    # Each sits beside the input capacitors, with its top plate on a net
+    # from the rows and its bottom plate down to the VSS rail of row 2.
     y_rail = rows[1].y0 + RAIL / 2
-    x_vss = x_ct + bias.width + 0.3
-    c.stack(x_vss, y_rail, 1, 5)
-    c.box("metal5", x_vss - 0.31, y_ct + bias.length, x_vss + 0.31, y_rail + 0.31)
-    router.obstacles.append((x_vss - 0.4, x_vss + 0.4, y_rail - 0.3, y_rail + 0.3))
 
-    # ---- switch capacitors -----------------------------------------------------
+    def grounded_cap(name, x0, inset):
+        cap = gates[name].elements[0]
+        placed.add(name)
+        y0 = CAP_Y + 0.4
+        c.pcell("cmim", {"w": "%gu" % cap.width, "l": "%gu" % cap.length}, x0, y0)
+
+        def plate(x, y):
+            c.stack(x, y, 3, 5)
+            c.top_via(x, y)
+            c.box("topmetal1", x - 0.82, y, x + 0.82, y0 + 0.5)
+        router.special(cap.nets[0], BIAS_Y, x0 + inset, x0 + cap.width - inset, plate)
+        x_vss = x0 + cap.width + 0.3
+        c.stack(x_vss, y_rail, 1, 5)
+        c.box("metal5", x_vss - 0.31, min(y0 + cap.length, y_rail - 0.31),
+              x_vss + 0.31, max(y0 + cap.length, y_rail + 0.31))
+        router.obstacles.append((x_vss - 0.4, x_vss + 0.4, y_rail - 0.3, y_rail + 0.3))
+        return x_vss
+
+    x_vss = grounded_cap("XCT", max(x_cap) + CAP_SIDE + 1.9, 1.0)
+    grounded_cap("XCR", x_vss + 2.0, 1.5)
+
+    # ---- decoupling of VSSW ----------------------------------------------------
     # The decoupling MIM sits over the select tiles. Its top plate goes up
     # to the top VDD rail, its bottom plate down to VSSW.
     decap = gates["XCD"].elements[0]
@@ -152,22 +160,6 @@ def draw_attempt(layout, name, tracks):
         c.stack(x, y, 3, 5)
         c.box("metal5", x - 0.31, y - 0.31, x + 0.31, y_cd - 0.3)
     router.special("VSSW", TAP_Y, x_cd + 0.5, x_cd + 3.0, vssw)
-
-    delay = gates["XCR"].elements[0]
-    placed.add("XCR")
-    x_cr = x_vss + 2.0
-    y_cr = CAP_Y + 0.4
-    c.pcell("cmim", {"w": "%gu" % delay.width, "l": "%gu" % delay.length}, x_cr, y_cr)
-
-    def pdd(x, y):
-        c.stack(x, y, 3, 5)
-        c.top_via(x, y)
-        c.box("topmetal1", x - 0.82, y, x + 0.82, y_cr + 0.5)
-    router.special("PDD", BIAS_Y, x_cr + 1.5, x_cr + delay.width - 1.5, pdd)
-    x_cr_vss = x_cr + delay.width + 0.3
-    c.stack(x_cr_vss, y_rail, 1, 5)
-    c.box("metal5", x_cr_vss - 0.31, y_rail - 0.31, x_cr_vss + 0.31, y_cr + delay.length)
-    router.obstacles.append((x_cr_vss - 0.4, x_cr_vss + 0.4, y_rail - 0.3, y_rail + 0.3))
 
     # ---- ports -----------------------------------------------------------------
     x_port = width - 0.8
