@@ -184,11 +184,11 @@ XO3   BN    OUTS  VDD   VSS   SUB   phase_sel_inv  wn=2u    wp=4u      $ three f
 * VDD and VSS, so they keep working with the footer off.
 XFIP  FG    PD    VDD   VDD   sg13_lv_pmos  w=0.8u   l=0.13u         $ weak, spreads the footer turn-on to hold the wake inrush
 XFIN  FG    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u         $ turns the footer off at once
-XFT   VSSW  FG    VSS   VSS   sg13_lv_nmos  w=40u    l=0.13u  ng=20  $ 1 mA at ss_hot in about 25 mV, 0.3 uA off at ff_hot
+XFT   VSSW  FG    VSS   VSS   sg13_lv_nmos  w=40u    l=0.13u  ng=20  $ 0.96 mA at ss_hot in 23 mV, 0.3 uA off at ff_hot
 XCD   VDD   VSSW  cap_cmim      w=36.5u  l=36.5u   $ 2.0 pF, holds the peak drop near the mean at fin/4
 
-* PDR is PD or PD delayed. It rises with PD and falls 1.4 to 2.6 ns after it,
-* once VSSW is down, so the ring leaves reset from a full supply.
+* PDR is PD or PD delayed. It rises with PD and falls about 3 ns after it at
+* ss_hot, once VSSW is down, so the ring leaves reset from a full supply.
 XRD   PD    PDD   VSS   rhigh         w=0.5u   l=4u      $ about 11 kohm, as long as the row allows
 XCR   PDD   VSS   cap_cmim      w=10u    l=10u     $ 150 fF, 1.6 ns with XRD
 XRP1  RP    PD    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u         $ stacked with XRP2, off in standby
@@ -199,8 +199,8 @@ XROP  PDR   PDRB  VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u         $ reset wir
 XRON  PDR   PDRB  VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u         $ off in standby, so narrow
 
 * CK is held low for the TSPC stages, whose reset assumes a low clock. Its
-* NAND4 sits on VSS and behind its own header, because on VSSW its stack
-* would take VSSW down to the clamp, and its PMOS would leak 0.11 uA into it.
+* NAND4 sits on VSS, because on VSSW its NMOS stack would carry VSSW down to
+* the clamp. The header cuts the 0.11 uA that its PMOS leak into the clamp.
 XCKC  CK    PDR   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u         $ only holds CK against leakage
 XCKH  VCK   PDR   VDD   VDD   sg13_lv_pmos  w=16u    l=0.13u  ng=8   $ eight times an input PMOS, costs 22 ps of CK high time
 

@@ -3,11 +3,12 @@ Selector Leakage in Standby
 
 The macro draws 3.83 uA at ff_hot with PD high, against 2 uA, and 2.87 uA of it is in the selector (standby bench, BAND 0, commit 0436a87). The selector's logic holds a few hundred micrometres of sg13_lv width with every node at a rail. At ff_hot the sg13_lv PMOS leaks 15 nA per micrometre and the NMOS 7 nA. A longer PMOS leaks less (5 nA per micrometre at 0.18 um), while a longer NMOS leaks more. A scratch operating point of phase_sel alone at ff_hot with PD high, on the same commit, splits its leakage roughly as follows, counting each leakage path once: converters 0.74 uA, target register 0.67 uA, pointer clocks 0.55 uA, step request 0.55 uA, pointer 0.34 uA, multiplexer 0.30 uA, select flip-flops 0.25 uA, decode 0.20 uA and the VTRIP replica 0.15 uA.
 
-Three attempts put the selector on a supply switched by PD, and none is in the design.
+Three attempts put the selector on a supply switched by PD, and none is in the design. The fourth, an NMOS footer on the selector's ground, is in the design and is described in the section NMOS footer in the design.
 
 1. A 60 um header with 0.6 pF of decoupling cut the old selector to 0.82 uA. The core bench at ss_hot then divided by 20 in place of 15 at 5.6 GHz with MC = 1 (miscount 10).
 2. A 160 um header with 1.2 pF gave the same miscount. Its own leakage raised the selector to 1.30 uA.
 3. On the selector rebuilt for floorplan wire loads, sel_switch fed the whole selector from a rail VSW: a 400 um sg13_lv PMOS header with L = 0.35 um, 2 pF of NMOS decoupling, a pull-down holding VSW at VSS in standby, a clamp holding CK low for the TSPC stages, and a reset released about 1 ns after VSW was up. The macro drew 1.70 uA at ff_hot at every band code and at every crossing, and the switch was drawn and placed in the core with DRC and LVS clean. But the selector's top frequency at ss_hot fell from about 6.3 GHz to between 5.75 and 5.9 GHz, input_margin at 6.2 GHz missed by 8 periods, and core_mismatch failed in three of four samples at 5.6 GHz (up to 4 periods, CI run of commit edbce16). A standby row met at the cost of the input range under mismatch is not a trade the core can take, so the switch was taken out again. It stays on branch standby.
+4. An NMOS footer of 40 um at L = 0.13 um switches the ground of the ring selector. The selector draws 0.367 uA at ff_hot in standby, and every selector row still holds.
 
 Cause of the failures
 ---------------------
@@ -185,3 +186,152 @@ Nodes in standby with a switched supply
 ---------------------------------------
 
 With the header off and VSW held at VSS, every node of phase_sel sits near VSS through its own off devices. Without the pull-down VSW settled near 0.7 V at ss_hot, and at ss_cold with a 1.32 V supply the standby bench's operating point failed for two of the four band codes. The only net of phase_sel that reaches a gate outside it is CK, which the clamp held low for the TSPC stages. PDR, the header gate and the driver nodes were driven from VDD.
+
+NMOS footer in the design
+-------------------------
+
+The selector runs between VDD and VSSW, a ground switched by an NMOS footer inside phase_sel. Every NMOS source of the selector is on VSSW, the VTRIP replica and its standby pull-down included, so the converters' slicing level follows the drop. The NMOS bulks, the resistor bodies and the wire loads stay on VSS, so each gate of phase_sel has a source pin and a bulk pin. The PD pin of phase_sel keeps its meaning. The devices of the switch are listed below. All of them are on VDD and VSS, and every MOS device is at L = 0.13 um, which is the only length the selector rows draw.
+
+.. list-table:: Switch devices in phase_sel
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Use
+   * - XFT
+     - NMOS 40 um, L = 0.13 um, 20 fingers
+     - footer from VSSW to VSS, gate FG
+   * - XFIP, XFIN
+     - PMOS 0.8 um, NMOS 1 um
+     - FG = not PD. The weak pull-up spreads the footer's turn-on to hold the wake inrush
+   * - XCD
+     - MIM 36.5 by 36.5 um, 2.0 pF
+     - decoupling from VDD to VSSW
+   * - XRD, XCR
+     - rhigh 0.5 by 4 um (about 11 kohm), MIM 10 by 10 um (150 fF)
+     - PD delayed (PDD)
+   * - XRP1, XRP2, XRN1, XRN2, XROP, XRON
+     - PMOS 0.5 um stacked, NMOS 0.5 um, output PMOS 2 um
+     - PDR = PD or PDD
+   * - XCKC
+     - NMOS 0.5 um
+     - holds CK low while PDR is high
+   * - XCKH
+     - PMOS 16 um, 8 fingers
+     - header of the CK stage, off while PDR is high
+
+PDR rises with PD and falls after VSSW is down. It holds the converter outputs and every selector clock low, sets S0 and clears the other selects until the selector has its full supply. The replica switches XSWT and XPDT stay on PD, so VTRIP starts to settle as soon as VSSW comes down and the later release of PDR is hidden within the converters' settling time. In a scratch copy of the core deck at ss_hot, 5.6 GHz, MC = 1, on the netlist of commit 0e4f46e, the PD source fell at 2.0 ns, VSSW came within 50 mV of VSS at 3.37 ns and PDR fell at 5.02 ns. The wake inrush into the selector peaked at 3.6 mA. While the selector divided, VSSW stood 23.4 mV above VSS on average and 30.0 mV at most.
+
+The CK stage (the NAND4 XMXO) has its NMOS sources on VSS and its PMOS sources behind the header XCKH. With the NAND4 on VSSW and the clamp on CK, the selector drew 1.397 uA at ff_hot, as much as with no footer, and VSSW stood at 3.75 mV (scratch standby run, BAND 0, on commit 99407cb with XMXO moved to VSSW). In standby every XB floats high, so the NAND4's NMOS stack conducts from VSSW to CK, and the clamp took the footer's place. With the NAND4 on VSS its PMOS leak 0.114 uA into CK at the full supply, which the header cuts to a stacked leakage.
+
+Where the standby current went, with the 48 um footer of commit 99407cb and the CK stage on VSS without a header, was read in a scratch copy of the standby deck at ff_hot, BAND 0, with a zero-volt source in series with the footer and another with the CK stage. VSSW floated at 1.12 V.
+
+.. list-table:: Selector standby current at ff_hot, 48 um footer, no CK header
+   :header-rows: 1
+
+   * - Path
+     - Current
+   * - Footer, 7.25 nA per micrometre at 1.12 V across
+     - 0.348 uA
+   * - CK stage PMOS into the clamp
+     - 0.114 uA
+   * - Footer drive, PDR gates and the rest
+     - 0.014 uA
+   * - Selector in all
+     - 0.476 uA
+
+The footer width was traded against the drop, and the CK header against the CK high time. Each variant below was run with signoff sim on the standby bench (ff_hot, BAND 0) and the core bench (ss_hot, 5.6 GHz, MC = 1, vin_pk = 0.4, nominal). The variants other than the two commits were scratch copies of commit 763b4fe.
+
+.. list-table:: Footer and CK header variants
+   :header-rows: 1
+
+   * - Variant
+     - i_selector_ua
+     - Select margin
+     - Step margin
+     - Least CK high time
+   * - No footer (commit d122220, from the note on selector margins)
+     - 1.40
+     - 108.9 ps
+     - 131.0 ps
+     - 271.3 ps
+   * - 48 um, no CK header (commit 99407cb)
+     - 0.476
+     - 93.2 ps
+     - 123.7 ps
+     - 264.7 ps
+   * - 48 um, 8 um CK header
+     - 0.395
+     - 93.6 ps
+     - 123.5 ps
+     - 224.6 ps
+   * - 40 um, 8 um CK header
+     - 0.339
+     - 90.4 ps
+     - 121.7 ps
+     - 222.7 ps
+   * - 40 um, 8 um CK header, 150 fF MIM on VCK
+     - not run
+     - 90.4 ps
+     - 121.7 ps
+     - 234.8 ps
+   * - 40 um, 16 um CK header (commit 763b4fe)
+     - 0.357
+     - 90.3 ps
+     - 121.7 ps
+     - 242.5 ps
+
+The header slows the rising edge of CK, and the least CK high time is what limits the selector at 6.2 GHz (note on selector margins), so the header was made 16 um wide rather than narrowed. At 48 um the 8 um header cut the selector's standby current by 0.081 uA, and at 40 um the 16 um header leaks 0.018 uA more than the 8 um one. Against no header, the 16 um header costs 22 ps of CK high time at 5.6 GHz.
+
+Commit 0e4f46e then put every MOS device of the switch at L = 0.13 um, so that the selector rows can draw it, moved the PDR delay to a 4 um rhigh with 150 fF, and returned the replica capacitor XCT to VSS as drawn. The rows of the design are given below, each from signoff sim on the schematic.
+
+.. list-table:: Rows with the footer
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Commit
+     - Result
+   * - standby
+     - standby bench, ff_hot, BAND 0 to 3
+     - 0e4f46e
+     - selector 0.367 uA at every band code, macro 1.2549 to 1.2553 uA
+   * - standby
+     - standby bench, ss_cold, BAND 0
+     - 0e4f46e
+     - selector 0.36 nA, macro 0.59 nA, with VSSW at 0.31 V in the operating point, found through gmin stepping
+   * - input_range
+     - core bench, ss_hot, 4.5, 5.05 and 5.6 GHz, MC = 0 and 1
+     - 763b4fe
+     - miscount 0 in all six, select margin 90.3 ps and least CK high time 240.5 ps at 5.6 GHz
+   * - core_mismatch
+     - core bench, ss_hot, 5.6 GHz, MC = 1, four samples
+     - 0e4f46e
+     - miscount 0 in every sample, select margin 76.7 to 84.9 ps, step margin 107.2 to 122.8 ps, least CK high time 209.1 to 230.3 ps
+   * - input_margin
+     - core bench, ss_hot, 6.2 GHz, MC = 1, four samples
+     - @MGC@
+     - @MARGIN@
+   * - selection_upset
+     - core_upset bench, tt, 5.25 GHz, MC = 0 and 1, selection 0000, 1111 and 1010
+     - 0e4f46e
+     - miscount 0 in all six
+   * - selection_upset_step
+     - core_upset bench, tt, 5.25 GHz, MC = 1, selection 1111, step flip-flops set
+     - 0e4f46e
+     - miscount 0
+   * - wake
+     - macro bench, ss_cold
+     - 0e4f46e
+     - wake_ns 78.654, period_error_pct 0.0656
+
+With the ring_backward fault patch applied to commit 7494399, the core_upset bench at tt (5.25 GHz, MC = 1, selection 1111, step flip-flops set) gives miscount 10, so the fault still fails selection_upset_step.
+
+In standby at ff_hot VSSW floats at 1.13 V and the header's node VCK at 1.29 V (standby bench, BAND 0, commit 0e4f46e).
+
+Layout
+------
+
+layout/selector.py places the switch devices in the top row of phase_sel, the rhigh of the PDR delay at the end of the converter row (a row can only hold an rhigh as long as its NMOS height, so the delay uses 4 um of rhigh and a larger MIM), the 2 pF MIM over the select tiles with its top plate strapped to the top VDD rail, and the PDR delay MIM beside the replica capacitor. Each NMOS source on VSSW is wired by the router like a signal net, while the ptap strips of the rows stay on the VSS rails. The cell grew from 87.06 by 85.64 um to 103.38 by 87.14 um. DRC, LVS and extraction of the prescaler pass (signoff run signoff/prescaler.toml, commit 7494399), but the extracted core fails drawn_division_by_15 at tt with miscount 10. On the extracted core the selector draws 1.920 mA, its least select margin is 0.3 ps and its least step margin is -15.1 ps.
+
+The likely cause is the routing of VSSW. About a hundred NMOS sources reach VSSW through the router's columns and tracks, in place of the row rail, so the signal nets of the selector run longer and share their tracks with VSSW. The fix is a row whose NMOS rail is VSSW, with the ptap strip on a separate VSS rail, drawn by the shared gate library that the selector rows use.
