@@ -281,7 +281,7 @@ The footer width was traded against the drop, and the CK header against the CK h
      - 121.7 ps
      - 242.5 ps
 
-The header slows the rising edge of CK, and the least CK high time is what limits the selector at 6.2 GHz (note on selector margins), so the header was made 16 um wide rather than narrowed. At 48 um the 8 um header cut the selector's standby current by 0.081 uA, and at 40 um the 16 um header leaks 0.018 uA more than the 8 um one. Against no header, the 16 um header costs 22 ps of CK high time at 5.6 GHz.
+The header slows the rising edge of CK, and the least CK high time is what limits the selector at 6.2 GHz (note on selector margins), so the header was made 16 um wide rather than narrowed. At 48 um the 8 um header cut the selector's standby current by 0.081 uA, and at 40 um the 16 um header leaks 0.018 uA more than the 8 um one. Against no header, the 16 um header costs 22 ps of CK high time at 5.6 GHz. At 6.2 GHz, where the CK pulses under mismatch already set the limit, the stretch row input_margin lost ground (table below).
 
 Commit 0e4f46e then put every MOS device of the switch at L = 0.13 um, so that the selector rows can draw it, moved the PDR delay to a 4 um rhigh with 150 fF, and returned the replica capacitor XCT to VSS as drawn. The rows of the design are given below, each from signoff sim on the schematic.
 
@@ -310,8 +310,8 @@ Commit 0e4f46e then put every MOS device of the switch at L = 0.13 um, so that t
      - miscount 0 in every sample, select margin 76.7 to 84.9 ps, step margin 107.2 to 122.8 ps, least CK high time 209.1 to 230.3 ps
    * - input_margin
      - core bench, ss_hot, 6.2 GHz, MC = 1, four samples
-     - @MGC@
-     - @MARGIN@
+     - 0e4f46e
+     - miscount 6, 7, 9 and 9 (3, 0, 6 and 6 without the footer), nominal miscount 0, least CK high time 72.1 to 164 ps
    * - selection_upset
      - core_upset bench, tt, 5.25 GHz, MC = 0 and 1, selection 0000, 1111 and 1010
      - 0e4f46e
@@ -334,4 +334,4 @@ Layout
 
 layout/selector.py places the switch devices in the top row of phase_sel, the rhigh of the PDR delay at the end of the converter row (a row can only hold an rhigh as long as its NMOS height, so the delay uses 4 um of rhigh and a larger MIM), the 2 pF MIM over the select tiles with its top plate strapped to the top VDD rail, and the PDR delay MIM beside the replica capacitor. Each NMOS source on VSSW is wired by the router like a signal net, while the ptap strips of the rows stay on the VSS rails. The cell grew from 87.06 by 85.64 um to 103.38 by 87.14 um. DRC, LVS and extraction of the prescaler pass (signoff run signoff/prescaler.toml, commit 7494399), but the extracted core fails drawn_division_by_15 at tt with miscount 10. On the extracted core the selector draws 1.920 mA, its least select margin is 0.3 ps and its least step margin is -15.1 ps.
 
-The likely cause is the routing of VSSW. About a hundred NMOS sources reach VSSW through the router's columns and tracks, in place of the row rail, so the signal nets of the selector run longer and share their tracks with VSSW. The fix is a row whose NMOS rail is VSSW, with the ptap strip on a separate VSS rail, drawn by the shared gate library that the selector rows use.
+The drawn selector had little margin before the footer. The same run on a scratch copy of branch main (signoff run signoff/prescaler.toml --only pex,spec) gives miscount 0, a selector current of 1.928 mA, a least select margin of 7.0 ps and a least step margin of -8.9 ps. The extracted selector draws twice its schematic current, so the 40 um footer, sized for about 1 mA, is likely to drop about twice as much on the drawn core, which takes the last 7 ps. The drop on the drawn core was not measured. A footer sized for the drawn current would leak about twice as much in standby, over the selector's share. The drawn selector's wiring has to get faster, or its current lower, before the footer fits both rows. Each NMOS source on VSSW is also wired by the router like a signal net in place of the row rail, which a row with a VSSW rail and a separate VSS tap rail in the shared gate library would avoid.
