@@ -240,7 +240,7 @@ Where the standby current went, with the 48 um footer of commit 99407cb and the 
    * - Selector in all
      - 0.476 uA
 
-The footer width was traded against the drop, and the CK header against the CK high time. Each variant below was run with signoff sim on the standby bench (ff_hot, BAND 0) and the core bench (ss_hot, 5.6 GHz, MC = 1, vin_pk = 0.4, nominal). The variants other than the two commits were scratch copies of commit 763b4fe.
+The footer width was traded against the drop, and the CK header against the CK high time. Each variant below was run with signoff sim on the standby bench (ff_hot, BAND 0) and the core bench (ss_hot, 5.6 GHz, MC = 1, vin_pk = 0.4, nominal). The other variants were scratch edits of the footer width and the CK header on the netlist of commit 763b4fe.
 
 .. list-table:: Footer and CK header variants
    :header-rows: 1
