@@ -302,8 +302,8 @@ Commit 0e4f46e then put every MOS device of the switch at L = 0.13 um, so that t
      - selector 0.36 nA, macro 0.59 nA, with VSSW at 0.31 V in the operating point, found through gmin stepping
    * - input_range
      - core bench, ss_hot, 4.5, 5.05 and 5.6 GHz, MC = 0 and 1
-     - 763b4fe
-     - miscount 0 in all six, select margin 90.3 ps and least CK high time 240.5 ps at 5.6 GHz
+     - 58f58d2
+     - miscount 0 in all six, select margin 90.3 ps and least CK high time 241.5 ps at 5.6 GHz
    * - core_mismatch
      - core bench, ss_hot, 5.6 GHz, MC = 1, four samples
      - 0e4f46e
