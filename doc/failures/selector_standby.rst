@@ -335,3 +335,5 @@ Layout
 layout/selector.py places the switch devices in the top row of phase_sel, the rhigh of the PDR delay at the end of the converter row (a row can only hold an rhigh as long as its NMOS height, so the delay uses 4 um of rhigh and a larger MIM), the 2 pF MIM over the select tiles with its top plate strapped to the top VDD rail, and the PDR delay MIM beside the replica capacitor. Each NMOS source on VSSW is wired by the router like a signal net, while the ptap strips of the rows stay on the VSS rails. The cell grew from 87.06 by 85.64 um to 103.38 by 87.14 um. DRC, LVS and extraction of the prescaler pass (signoff run signoff/prescaler.toml, commit 7494399), but the extracted core fails drawn_division_by_15 at tt with miscount 10. On the extracted core the selector draws 1.920 mA, its least select margin is 0.3 ps and its least step margin is -15.1 ps.
 
 The drawn selector had little margin before the footer. The same run on a scratch copy of branch main (signoff run signoff/prescaler.toml --only pex,spec) gives miscount 0, a selector current of 1.928 mA, a least select margin of 7.0 ps and a least step margin of -8.9 ps. The extracted selector draws twice its schematic current, so the 40 um footer, sized for about 1 mA, is likely to drop about twice as much on the drawn core, which takes the last 7 ps. The drop on the drawn core was not measured. A footer sized for the drawn current would leak about twice as much in standby, over the selector's share. The drawn selector's wiring has to get faster, or its current lower, before the footer fits both rows. Each NMOS source on VSSW is also wired by the router like a signal net in place of the row rail, which a row with a VSSW rail and a separate VSS tap rail in the shared gate library would avoid.
+
+A 56 um footer was then tried on the same drawing (signoff run signoff/prescaler.toml on a scratch edit of commit b33cf96). It left the selector's standby share at 0.476 uA at ff_hot, but on the extraction at tt the ring took no step at all in the window. The cause was not traced in the time available, so the 40 um footer stays, drawn_division_by_15 stands open in signoff/pending, and the drawing in dense rows is the fix.
