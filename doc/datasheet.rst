@@ -67,7 +67,7 @@ The macro pins are listed below. FPRE and MC join the analog core to the counter
 3. Electrical Characteristics
 =============================
 
-Every row of the specification is listed below with its limit and the worst figure over the corners that CI simulates. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives), with IREF at 50, 45, 45 and 55 uA. The view is schematic where the figure comes from the transistor netlists with estimated wire loads, extraction where it comes from the drawn prescaler, and model where it comes from the real-number model. Unless a row names another run, the figures come from the CI run of commit 2ab5e65 (signoff run of signoff/alnair.toml in a clean clone).
+Every row of the specification is listed below with its limit and the worst figure over the corners that CI simulates. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives), with IREF at 50, 45, 45 and 55 uA. The view is schematic where the figure comes from the transistor netlists with estimated wire loads, extraction where it comes from the drawn prescaler, and model where it comes from the real-number model. Every figure comes from the CI run of commit ea54764 (signoff run of signoff/alnair.toml and signoff/prescaler.toml in a clean clone with an empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -76,89 +76,89 @@ Every row of the specification is listed below with its limit and the worst figu
      - Limit
      - Worst figure
      - Corner
-     - View and run
+     - View
    * - Input range, divide-by-15 and 16 correct, 4.5 to 5.6 GHz, 400 mV differential peak
      - miscount 0
      - 0 in all six cases
      - ss_hot
-     - schematic with floorplan wire loads (the specification asks for the extraction, see section 14)
+     - schematic with dense-floorplan wire loads (the specification asks for the extraction, see section 14)
    * - Function, P = 4, S = 3, period error
      - 0.5 %
-     - 0.058 %
+     - 0.066 %
      - ss_cold
      - schematic
    * - Wake-up to the first period within 0.5 %
      - 200 ns
-     - 75.0 ns
+     - 78.7 ns
      - ss_cold
      - schematic
    * - VCO coverage, low end
      - 5.15 GHz or below
-     - 4.952 GHz
+     - 4.950 GHz
      - ss_hot
-     - schematic, signoff sim of vco_tuning at commit 7572fab
+     - schematic
    * - VCO coverage, high end
      - 5.35 GHz or above
-     - 5.593 GHz
+     - 5.606 GHz
      - ff_hot
-     - schematic, signoff sim of vco_tuning at commit 7572fab
+     - schematic
    * - VCO amplitude, differential peak
      - 400 mV or more
-     - 852 mV
+     - 834 mV
      - ss_hot
-     - schematic, signoff sim of vco_tuning at commit 7572fab
+     - schematic
    * - Standby current, PD high, every band code
      - 2 uA
-     - 3.83 uA, not met
+     - 1.255 uA
      - ff_hot
      - schematic
    * - Active power, divide-by-16 at 5.25 GHz
      - 12 mW
-     - 7.42 mW
+     - 6.68 mW
      - tt
      - schematic
    * - Model agreement at VCTRL 0.4 and 0.8 V
      - 1 %
-     - 0.150 %
+     - 0.169 %
      - ff_hot
-     - model against schematic, signoff sim of the model bench at commit 59b60d8
+     - model against schematic
    * - Phase noise at 1 MHz from 5.25 GHz (stretch)
      - -102 dBc/Hz
-     - -109.9 dBc/Hz, an estimate
+     - -109.8 dBc/Hz, an estimate
      - tt
      - schematic, .noise and Leeson fit
    * - Quadrature phase error, 3 sigma of 20 samples (stretch)
      - 3 deg
-     - -2.97 to 2.38 deg
+     - -2.15 to 2.21 deg
      - tt
      - schematic
    * - Counter testbench, failed checks
      - 0
      - 0
      - none (Icarus)
-     - model, signoff sim of the counters bench at commit a5abeb1
+     - model
    * - Counter outputs unknown after reset
      - 0
      - 0
      - none (Icarus)
-     - model, same run
+     - model
    * - Counter setup slack at 375 MHz, 5 % derate
      - 0 ns or more
      - 0.206 ns
      - slow Liberty
-     - routed counters, signoff sim of the flow bench at commit 61ed67b
+     - routed counters
    * - Counter hold slack, 5 % derate
      - 0 ns or more
      - 0.115 ns
      - fast Liberty
-     - routed counters, same run
+     - routed counters
    * - Counter routing violations
      - 0
      - 0
      - 
-     - routed counters, same run
+     - routed counters
 
-The project adds the rows below, which guard the design choices behind the specification's rows.
+The project adds the rows below, which guard the design choices behind the specification's rows. The same run gave every figure.
 
 .. list-table::
    :header-rows: 1
@@ -167,62 +167,67 @@ The project adds the rows below, which guard the design choices behind the speci
      - Limit
      - Worst figure
      - Corner
-     - View and run
-   * - Input margin, divide-by-15 at 6.2 GHz (stretch)
+     - View
+   * - Input margin, divide-by-15 at 6.2 GHz, four mismatch samples (stretch)
      - miscount 0
-     - 0
+     - 6, 7, 9 and 9, not met
      - ss_hot
-     - schematic with floorplan wire loads
+     - schematic with dense-floorplan wire loads
    * - Core under mismatch, 5.6 GHz, MC = 1, four samples
      - miscount 0
-     - 0
+     - 0 in every sample
      - ss_hot
-     - schematic with floorplan wire loads
-   * - Recovery from a selection forced to 0000 or 1111
+     - schematic with dense-floorplan wire loads
+   * - Recovery from a selection forced to 0000, 1111 or 1010, MC = 0 and 1
+     - miscount 0
+     - 0 in all six
+     - tt
+     - schematic with dense-floorplan wire loads
+   * - Recovery from 1111 with every step flip-flop set, MC = 1
      - miscount 0
      - 0
      - tt
-     - schematic with floorplan wire loads
+     - schematic with dense-floorplan wire loads
    * - Division by 15 at 5.25 GHz on the drawn core (signoff/prescaler.toml)
      - miscount 0
-     - 0
+     - 10, not met (section 14)
      - tt
-     - extraction
+     - extraction of the interim drawing
    * - VCO device voltage, start-up included
      - 1.5 V
-     - 1.378 V
+     - 1.376 V
      - ff_hot
-     - schematic, signoff sim of vco_tuning at commit 7572fab
+     - schematic
    * - VCO device voltage, ff, 1.32 V, -40 C
      - 1.5 V
-     - 1.380 V
+     - 1.378 V
      - crossing
-     - schematic, same run
+     - schematic
    * - VCO device voltage, ss, 1.32 V, -40 C
      - 1.5 V
-     - 1.462 V
+     - 1.460 V
      - crossing
-     - schematic, same run
+     - schematic
    * - VCO coverage high end, ff, 1.32 V, -40 C
      - 5.35 GHz or above
-     - 5.418 GHz
+     - 5.431 GHz
      - crossing
-     - schematic, same run
+     - schematic
    * - Model tuning gain per 0.2 V segment
      - 25 %
-     - 13.6 %
-     - tt
-     - model against schematic, signoff sim of the model bench at commit 59b60d8
+     - 16.2 %
+     - ss_hot
+     - model against schematic
    * - Model coverage, low end
      - 5.15 GHz or below
-     - 4.894 GHz
+     - 4.896 GHz
      - tt
-     - model, same run
+     - model
    * - Model coverage, high end
      - 5.35 GHz or above
-     - 5.654 GHz
+     - 5.658 GHz
      - tt
-     - model, same run
+     - model
 
 
 4. Timing
@@ -236,24 +241,11 @@ IREF must be within 10 % of its final value no later than 10 ns after PD falls. 
 4.2 Modulus Control
 -------------------
 
-The counters change MC on the rising edge of FPRE. The selector takes MC during the last CK period of each FPRE period, and its step shortens the CK period that follows, so an MC value set after FPRE rising edge n first sets the length of FPRE period n + 1, the one that starts at edge n + 1. This latency of one FPRE period is the counters' MC_LATENCY parameter, and the prescaler model carries the same latency.
+The counters change MC on the rising edge of FPRE, and an MC value set after FPRE rising edge n first sets the length of FPRE period n + 1, the one that starts at edge n + 1. This latency of one FPRE period is the counters' MC_LATENCY parameter, and the prescaler model carries the same latency.
 
-MC must be settled at the phase_sel pin within the window below after FPRE rises. The figures come from the core bench at ss_hot with a 5.6 GHz input, on the schematic of the selector that preceded the present one. They have not been measured again on the present selector, which takes MC at the same point, three input periods into the last CK period of each FPRE period, through no more gates.
+The ring takes MC into its four ADV flip-flops on the converter edge that starts the second CK period of each FPRE period, and the step then shortens that period. MC must therefore be settled at the phase_sel pin before that edge, less the set-up time of the ADV flip-flop's input stage. At 6.2 GHz at ss_hot the edge comes 1.68 to 1.70 ns after FPRE rises (core bench on the schematic, commit d122220). The set-up time was not measured and is taken as about 0.1 ns, so MC has about 1.6 ns after FPRE rises. The latency stays one FPRE period, and the macro bench divides by 63 with the counters' MC_LATENCY unchanged (function rows).
 
-.. list-table::
-   :header-rows: 1
-
-   * - MC change
-     - Latency of one period holds up to
-     - Latency becomes two periods from
-   * - 0 to 1, after a divide-by-16 period
-     - 1.92 ns
-     - 2.07 ns
-   * - 1 to 0, after a divide-by-15 period
-     - 1.65 ns
-     - 1.80 ns
-
-The counters are budgeted at 1.2 ns from FPRE to MC on the slow Liberty with a 5 % derate, which leaves 0.45 ns of the window. The flow's SDC holds MC to that budget, and after the stock flow MC settles 0.85 ns after FPRE rises at the counters' pin, on the slow Liberty with the extracted wiring (section 12). The macro bench models the path as a 1.2 ns delay.
+The counters are budgeted at 1.2 ns from FPRE to MC on the slow Liberty with a 5 % derate, which leaves about 0.4 ns of the window. The flow's SDC holds MC to that budget, and after the stock flow MC settles 0.85 ns after FPRE rises at the counters' pin, on the slow Liberty with the extracted wiring (section 12). The macro bench models the path as a 1.2 ns delay.
 
 4.3 Ratio Inputs
 ----------------
@@ -353,9 +345,11 @@ After PD release the tank's mean voltage steps as the oscillation builds up, and
 
 The prescaler divides the VCO by 4 in two CML stages, selects one of the four 25 %-duty phases at fin/4, and divides the selected phase by 4 in two TSPC stages. Holding the selection gives divide-by-16. In divide-by-15 mode the selector steps once in every FPRE period to the phase that leads by one input period, just after the selected phase falls. The new phase is then still low and stays low for two more input periods, so the selection changes with no glitch inside a window of two input periods.
 
-The selector's four select flip-flops drive the multiplexer directly, each clocked by the converter output that starts the phase two input periods later, never by CK, so a runt or missing CK pulse cannot stop it. The next selection is decoded a whole CK period ahead into a target register, which reloads from the Gray pointer in every period, so an upset selection lasts one period.
+The selection is a one-hot ring of four select flip-flops. Each drives its multiplexer NAND3 directly and is clocked by the converter output that rises two input periods before its phase starts, never by CK, so a runt or missing CK pulse cannot stop it. A step is taken by four step flip-flops, one on each converter. Step flip-flop T(j) is clocked one input period before phase j+1 starts and is set when ADV is high, S(j+1) is set and S(j+2) is clear. S(j) then takes the step two input periods later, and S(j+1) clears on its next edge. ADV is taken from the TSPC stages and MC by four small flip-flops on the converters, and is high in the second CK period of each FPRE period while MC is high, so the step shortens that period.
 
-The figures below come from the core and quad benches in the CI run of commit 2ab5e65 (signoff run of signoff/alnair.toml in a clean clone), on the schematic with the floorplan wire loads of the core at 0.2 fF/um.
+The ring gate is the input stage of each select flip-flop. A select holds only while no lower-numbered select is set, S0 holds always and is set while no select is, and the step into S(k) needs S(k+2) clear. Every flip-flop reloads on each of its clock edges, so the ring returns to one selected phase from any state, with the step flip-flops set or clear. PD sets S0, clears every other flip-flop and holds CK low.
+
+The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM decoupling, so that it leaks little in standby (section 7.1). While it divides, the footer drops about 23 mV. The figures below come from the core and quad benches in the CI run of commit ea54764, on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles). The select margin is the time from S(k) settled to the start of phase k, and the step margin the time from a step flip-flop settled to the clock of the select that takes it, each the least over the window.
 
 .. list-table::
    :header-rows: 1
@@ -366,23 +360,31 @@ The figures below come from the core and quad benches in the CI run of commit 2a
    * - Input range, divide-by-15 and 16 correct
      - ss_hot, 400 mV differential peak sine, 4.5, 5.05 and 5.6 GHz
      - miscount 0 in all six cases
-   * - Input margin, divide-by-15
-     - ss_hot, 6.2 GHz
-     - miscount 0, step margin 77 ps, least CK high 237 ps
-   * - Step margin at the top of the range
+   * - Margins at the top of the range
      - ss_hot, 5.6 GHz, MC = 1
-     - 121 ps, least CK high 277 ps
+     - select 90.3 ps, step 121.7 ps, least CK high 243 ps
    * - Under mismatch, four fixed-seed samples
      - ss_hot, 5.6 GHz, MC = 1
-     - miscount 0, least step margin 105 ps
-   * - Recovery from a selection forced to 0000 or 1111
+     - miscount 0, select 76.7 to 84.9 ps, step 107.2 to 122.8 ps, least CK high 209 ps
+   * - Input margin, four fixed-seed samples (stretch)
+     - ss_hot, 6.2 GHz, MC = 1
+     - miscount 6, 7, 9 and 9, not met; least CK high 72 to 164 ps
+   * - Selector supply current
+     - ss_hot, MC = 1, 4.5, 5.6 and 6.2 GHz
+     - 0.79, 0.96 and 1.00 to 1.04 mA
+   * - Recovery from a selection forced to 0000, 1111 or 1010
+     - tt, 5.25 GHz, MC = 0 and 1
+     - miscount 0 in all six
+   * - Recovery from 1111 with every step flip-flop set
      - tt, 5.25 GHz, MC = 1
-     - miscount 0 from both
+     - miscount 0
    * - Quadrature phase error of div2_quad, 3 sigma over 20 samples
      - tt, 5.6 GHz
-     - -2.97 to 2.38 deg, 20 of 20 samples complete; -2.63 to 2.31 deg over 100 samples (signoff sim of the quad bench at commit 0a1d5f3)
+     - -2.15 to 2.21 deg, 20 of 20 samples complete
 
-On the extraction of the drawn core, the prescaler divides by 15 at 5.25 GHz at tt (signoff/prescaler.toml). At ss_hot the drawn selector is not yet at speed, so the input range is stated on the schematic and stands open in section 14.
+At 6.2 GHz under mismatch the ring still steps in time, but the CK pulse of one phase shrinks until the TSPC stages miss it, so the multiplexer and the converters set that limit. The footer's drop lowered the 6.2 GHz result from 3, 0, 6 and 6 miscounted periods to 6, 7, 9 and 9 (design note Selector Leakage in Standby).
+
+The drawn core passes DRC, LVS and extraction, but the ring is drawn by the interim netlist-driven script, and on its extraction the prescaler misses every period at tt and 5.25 GHz (signoff/prescaler.toml, same run). The input range is therefore stated on the schematic and stands open in section 14.
 
 7. Standby and Wake-Up
 ======================
@@ -390,32 +392,42 @@ On the extraction of the drawn core, the prescaler divides by 15 at 5.25 GHz at 
 7.1 Standby
 -----------
 
-With PD high the bias mirror, the VCO footer, the varactor and band ladders and the CML tails are off, and every CMOS node of the selector, the TSPC stages and the counters is held at a rail. The standby bench feeds each block from its own supply and prints each block's share. At ff_hot the macro draws 3.83 uA at every band code against the specification's 2 uA, so the row is not met. The selector's leakage is most of it, as the table below shows (standby bench at ff_hot, BAND 0, in the CI run of commit 2ab5e65).
+With PD high the bias mirror, the VCO footer, the varactor and band ladders and the CML tails are off, and every CMOS node of the TSPC stages and the counters is held at a rail. The selector's ground is switched by its NMOS footer, so its nodes float towards VDD and its current is the footer's off current. PDR, a copy of PD whose fall is delayed until the switched ground is down, holds the ring reset and the converters off, and a clamp with a header on the CK stage holds CK low for the TSPC stages. The standby bench feeds each block from its own supply and prints each block's share. At ff_hot the macro draws 1.255 uA at every band code against the specification's 2 uA and the 1.5 uA budget, as the table below shows (standby bench at ff_hot, BAND 0, in the CI run of commit ea54764; the four band codes differ by less than 1 nA).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Standby current at ff_hot
+     - Budget
    * - phase_sel
-     - 2.87 uA
+     - 0.367 uA
+     - 0.5 uA
    * - div2_full and div2_quad
-     - 0.50 uA
+     - 0.498 uA
+     - 
    * - tspc_div2, both
-     - 0.22 uA
+     - 0.216 uA
+     - 
    * - vco
-     - 0.13 uA
+     - 0.095 uA
+     - 
    * - bias
-     - 0.12 uA
+     - 0.079 uA
+     - 
+   * - all but phase_sel
+     - 0.888 uA
+     - 0.9 uA
    * - whole macro
-     - 3.83 uA
+     - 1.255 uA
+     - 1.5 uA
 
-At tt the macro draws 0.022 uA, at ss_hot 0.128 uA and at ss_cold 0.0017 uA. Three attempts to switch the selector's supply in standby are recorded in the design note Selector Leakage in Standby. The third met the row at 1.70 uA at every corner and crossing, but the header's 34 mV drop took the selector's top frequency at ss_hot from about 6.3 to below 5.9 GHz, which failed core_mismatch at 5.6 GHz, so it was taken out. The row stays open until a selector with margin on about 30 mV less supply is built.
+At tt the macro draws 0.0065 uA, at ss_hot 0.045 uA and at ss_cold 0.0006 uA (same run). The four attempts to switch the selector's supply are recorded in the design note Selector Leakage in Standby, and the cuts in the other blocks in the design note Standby Leakage Outside the Selector.
 
 7.2 Wake-Up
 -----------
 
-The wake-up time runs from PD release to the end of the first divided period within 0.5 % of the ratio times the VCO period. It is the settling time before the counters start plus one output period. At P = 4 and S = 3 (ratio 63, one output period of 12 ns) the macro bench gives 53.5 ns at ff_hot, 59.5 ns at tt, 71.2 ns at ss_hot and 75.0 ns at ss_cold, against 200 ns. At ratio 1171 one output period alone is 223 ns at 5.25 GHz, so the first correct period of that ratio ends about 63 ns plus 223 ns, or about 290 ns, after PD release at ss_cold. The specification's row is stated and measured at P = 4 and S = 3.
+The wake-up time runs from PD release to the end of the first divided period within 0.5 % of the ratio times the VCO period. It is the settling time before the counters start plus one output period. At P = 4 and S = 3 (ratio 63, one output period of 12 ns) the macro bench gives 52.6 ns at ff_hot, 59.2 ns at tt, 71.4 ns at ss_hot and 78.7 ns at ss_cold, against 200 ns (CI run of commit ea54764). At ratio 1171 one output period alone is 223 ns at 5.25 GHz, so the first correct period of that ratio ends about 63 ns plus 223 ns, or about 290 ns, after PD release at ss_cold. The specification's row is stated and measured at P = 4 and S = 3.
 
 The plot below shows the VCO frequency, averaged over 16 periods, and the error of each divided period after PD release at ss_cold (tools/plots.py, from the macro bench run signoff sim signoff/alnair.toml macro --corner ss_cold at commit 2ab5e65). The VCO starts within about 30 ns, and the counters leave reset on the second FPRE edge.
 
@@ -425,7 +437,7 @@ The plot below shows the VCO frequency, averaged over 16 periods, and the error 
 8. Power
 ========
 
-Divide-by-16 at 5.25 GHz at tt (VCTRL 0.44 V, BAND 2, in the CI run of commit 2ab5e65), the macro draws 7.42 mW against 12 mW. The VCO pair takes about 2.1 mA of it.
+Divide-by-16 at 5.25 GHz at tt (VCTRL 0.44 V, BAND 2, in the CI run of commit ea54764), the macro draws 6.68 mW against 12 mW. The VCO pair takes about 2.1 mA of it.
 
 9. Phase Noise
 ==============
@@ -454,7 +466,7 @@ The stretch row is -102 dBc/Hz. The bench's IREF source and the loop filter are 
 10. Layout
 ==========
 
-The core (div2_full, div2_quad, phase_sel and both tspc_div2 stages) is drawn as one cell, prescaler, by layout/prescaler.py, which places the kit's PCells for each block and wires the blocks. It passes DRC and LVS in signoff/prescaler.toml and its extraction divides by 15 at 5.25 GHz at tt. The cell is 191.8 by 86.6 um (16617 um2, prescaler.area_um2 of the CI run of commit 2ab5e65), and the selector takes 99.8 by 83.5 um of it. The VCO, its inductor, the bias block and the counters are not drawn. The plot below is written by make gds (layout/prescaler.py) at the same commit.
+The core (div2_full, div2_quad, phase_sel and both tspc_div2 stages) is drawn as one cell, prescaler, by layout/prescaler.py, which places the kit's PCells for each block and wires the blocks. The ring selector is drawn by the interim script layout/selector.py, which reads the selector's netlist and routes it in rows with routing channels, at 103.4 by 87.1 um with its footer and decoupling MIM. The cell passes DRC and LVS in signoff/prescaler.toml and is 17722 um2 (prescaler.area_um2 of the CI run of commit ea54764), but its extraction misses every period at tt (section 6). The selector's drawing in dense standard-cell rows, within 1500 um2, is still to come. The VCO, its inductor, the bias block and the counters are not drawn. The plot below is written by make gds (layout/prescaler.py) at the same commit.
 
 .. image:: images/prescaler_layout.png
    :width: 90 %
@@ -605,10 +617,10 @@ Every figure of this datasheet comes from the benches below, which `signoff run 
      - Runs in CI
    * - core
      - prescaler at fin with a static MC, fed through 50 ohm from a sine
-     - input range, six cases at ss_hot; four mismatch samples and the 6.2 GHz stretch case at ss_hot
+     - input range, six cases at ss_hot; four mismatch samples at 5.6 GHz and the same four at 6.2 GHz (stretch) at ss_hot
    * - core_upset
-     - prescaler with the selection forced to 0000 and 1111
-     - two cases at tt
+     - prescaler with the selection forced to 0000, 1111 and 1010, and to 1111 with every step flip-flop set
+     - seven cases at tt
    * - quad
      - div2_full and div2_quad at 5.6 GHz
      - 20 mismatch samples at tt
@@ -645,7 +657,7 @@ The Alnair Crossing Runs, written by `make crossings` at commit 2ab5e65, run eac
 13.3 Mismatch
 -------------
 
-The core runs four fixed-seed mismatch samples at ss_hot and 5.6 GHz with MC = 1, and the quad bench runs 20 at tt. ngspice draws every mismatch value of a sample from one stream in netlist order, and the bias block comes first in both benches, so a device added to the bias re-draws the samples of the dividers (design note Quadrature Spread After the Varactor Bias Change). The quad spread over 100 samples is -2.63 to 2.31 deg, with the threshold difference of the div2_quad clock tails behind about 64 % of the variance. The model's agreement and the crossings are judged without mismatch.
+The core runs four fixed-seed mismatch samples at ss_hot with MC = 1, at 5.6 GHz for core_mismatch and at 6.2 GHz for the stretch row input_margin, and the quad bench runs 20 at tt. ngspice draws every mismatch value of a sample from one stream in netlist order, and the bias block comes first in both benches, so a device added to the bias re-draws the samples of the dividers (design note Quadrature Spread After the Varactor Bias Change). The quad spread over 100 samples is -2.63 to 2.31 deg, with the threshold difference of the div2_quad clock tails behind about 64 % of the variance. The model's agreement and the crossings are judged without mismatch.
 
 13.4 Start-Up and Feedback
 --------------------------
@@ -682,9 +694,9 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
    * - Fault
      - Patch
      - Fails
-   * - selector steps to the lagging phase (divide-by-17)
-     - tests/faults/step_lagging.patch
-     - selection_upset
+   * - select ring steps towards the lagging phase (divide-by-20)
+     - tests/faults/ring_backward.patch
+     - selection_upset_step
    * - MSB band switch driven from BAND[0]
      - tests/faults/band_msb_from_lsb.patch
      - model_coverage_low, the model's coverage low end at tt
@@ -695,23 +707,23 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
      - tests/faults/counter_swallow.patch
      - counter_bench
 
-In the CI run of commit 673c557 every fault was caught: the selector fault gave 10 miscounted periods in both upset cases, both band faults gave 5.25 GHz for the coverage end at every corner and for the model's low end at tt, the counter fault gave 4694 failed checks, and the via fault failed LVS of the prescaler.
+In the CI run of commit ea54764 every fault was caught: the backward ring gave 10 miscounted periods from 1111 with the step flip-flops set, the band fault gave 5.25 GHz for the model's low end at tt, the counter fault gave 4694 failed checks, and the via fault failed LVS of the prescaler.
 
 14. Open Items
 ==============
 
-The items below are not met or not built. The first three stand in signoff/pending with their figures. The last is a limit of the model bench under which no row fails, so it is listed here and in the design note VCO Frequency Settling in Short Runs.
+The items below are not met or not built. The first two stand in signoff/pending with their figures. The last is a limit of the model bench under which no row fails, so it is listed here and in the design note VCO Frequency Settling in Short Runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - Standby current at ff_hot
-     - 3.83 uA against 2 uA, with 2.87 uA in the selector; three attempts with a switched selector supply are recorded in the design note Selector Leakage in Standby, and the row stays open
-   * - Standby at the crossings
-     - 3.25 uA with fast devices at 1.08 V and 125 C, 3.83 uA with fast devices and wcs passives, for the same reason
    * - Input range on the extracted core
-     - the drawn selector is not at speed at ss_hot, so input_range and the macro's benches run on the schematic with floorplan wire loads (design note Drawn Selector Over Its Wiring Budget)
+     - the ring selector is drawn by the interim netlist-driven script, not in dense rows, so input_range, core_mismatch, selection_upset and the macro's benches run on the schematic with the dense-floorplan wire loads
+   * - Division by 15 on the drawn core at tt
+     - the interim drawing with the selector's footer misses 10 of 10 periods at 5.25 GHz on its extraction, with a select margin of 0.3 ps and a step margin of -15.1 ps, where it passed without the footer by 7 ps; the dense drawing is the fix (design note Selector Leakage in Standby)
+   * - Input margin at 6.2 GHz under mismatch (stretch)
+     - 6, 7, 9 and 9 miscounted periods in the four samples, because the CK pulse of one phase shrinks below what the TSPC stages count; it gates nothing
    * - Model on the settled VCO
      - the model bench fits and checks 5 to 9 ns after start, where the VCO at ss_cold still reads about 1 % low; fitted on the settled VCO the fixed shape misses model_gain at ss_hot (31.5 %), so the shape must be fitted again before the model bench can take the bias-rail hold of vco_tuning

@@ -148,7 +148,7 @@ The schematic macro was read device by device and its benches were run again in 
    * - L6
      - Faults rerun the longest rows.
      - low
-     - The selector fault is aimed at selection_upset (two short runs at tt). The band faults stay on the coverage rows, because at the fast, cold crossing the faulted bands still cover 5.20 to 5.45 GHz and the one-run crossing row does not fail. Finding E4 later moved the band fault onto model_coverage_low alone.
+     - The selector fault is aimed at selection_upset (two short runs at tt), and on the ring at selection_upset_step (one run at tt). The band faults stay on the coverage rows, because at the fast, cold crossing the faulted bands still cover 5.20 to 5.45 GHz and the one-run crossing row does not fail. Finding E4 later moved the band fault onto model_coverage_low alone.
      - fault checks in the signoff run
    * - L7
      - CI has no room left.
@@ -200,3 +200,78 @@ The revised plan was read once more before the core was drawn. The findings and 
      - low
      - The model carries the knee, and a row holds its gain per segment.
      - model bench prints gain_error_pct for the row model_gain; met: 13.6 % at tt, 4.6 % at ss_cold, 2.4 % at ss_hot and 11.7 % at ff_hot, where a quadratic through the same points is 70 to 150 % off at tt and the slow corners and 27 % off at ff_hot (signoff sim of the model bench at commit 59b60d8)
+
+6. Review of the Drawn Core and the Ring Selector
+=================================================
+
+The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan was then revised around a one-hot select ring. Findings E1 to E5 come from that run and from reading the netlists and the layout script, F1 to F5 from a reading of the revised plan, and G1 and G2 from a second reading of its selector. The states below are on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles), from the CI run of commit ea54764 in a clean clone unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - E1
+     - The drawn selector of 8333 um2 misses periods on its extraction at ss_hot from 4.5 GHz on (miscount 1 at MC = 0 and 9 at MC = 1) and gives no CK at 5.6 GHz.
+     - high
+     - The Gray pointer, decode, target register and step-request pair were replaced by the one-hot ring, to be drawn in dense standard-cell rows.
+     - input_range, core_mismatch and selection_upset met on the schematic (miscount 0 in the six input-range cases and in four mismatch samples at 5.6 GHz). The interim drawing of the ring by the present script, 103.4 by 87.1 um with the footer, misses every period at tt on its extraction, so the rows stay on the schematic until the dense drawing; open, drawn_core_whole and drawn_division_by_15 in signoff/pending
+   * - E2
+     - The wire-load estimate left the flip-flops' inner nets out, where the drawn tiles carry 8 to 16 fF.
+     - high
+     - The schematic carries 2 fF on every flip-flop inner net and the loads of a five-row floorplan of about 1390 um2, listed beside them in the selector's netlist.
+     - core bench at ss_hot, 5.6 GHz, MC = 1: select margin 90.3 ps and step margin 121.7 ps, and under four mismatch samples 76.7 to 84.9 ps and 107.2 to 122.8 ps
+   * - E3
+     - Standby 3.83 uA at ff_hot, 2.87 uA of it in the selector, and a header cost the input range because the selector drew 1.7 mA.
+     - high
+     - The ring has fewer devices and runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM, a delayed reset and a headed CK stage. In the bias the mirror's leakage paths are stacked with PD switches, and the VCO footer was narrowed to 32 um (design notes Selector Leakage in Standby and Standby Leakage Outside the Selector).
+     - standby at every band code with each block's share; met: 1.255 uA at ff_hot, 0.367 uA of it in phase_sel. The selector draws 0.96 mA at 5.6 GHz and 1.00 to 1.04 mA at 6.2 GHz at ss_hot (CI run of commit ea54764). On the interim drawing the footer costs drawn_division_by_15 at tt, open in signoff/pending
+   * - E4
+     - CI took 209 CPU-minutes against a ceiling of 200, with the band fault rerunning vco_tuning at every corner twice.
+     - medium
+     - One band fault on model_coverage_low at tt, the quad run ended at its last measured edge, the macro's PD released at 2 ns, and the core window started at 13 ns, 1 ns after the last wrong period at 6.2 GHz.
+     - CI of commit ea54764 in a clean clone with an empty HOME: 20.9 minutes and 100.9 CPU-minutes on 8 cores (README)
+   * - E5
+     - The layout script is a generator, with a netlist flattener and a track router, and draws rows about 20 um tall with routing channels.
+     - medium
+     - Tiles at fixed coordinates with each net's points written out, no netlist reader and no route search.
+     - open: the ring is drawn by the present script until the dense drawing replaces it
+   * - F1
+     - A plain hold term keeps 1010 or 0101 and divides by 8 at MC = 0.
+     - high
+     - A select holds only while no lower-numbered select is set, and S0 holds always and is set while no select is.
+     - selection_upset at tt, 5.25 GHz, the selection forced to 0000, 1111 and 1010 at MC = 0 and 1; met, miscount 0 in all six
+   * - F2
+     - 1111 with the step set keeps every select and stops CK and the step clock.
+     - high
+     - The step into S(k) needs S(k+2) clear. The step flip-flops are clocked by the converters, not by CK, and reload on every edge, so no step state outlives one edge.
+     - selection_upset_step at tt, 1111 with every step flip-flop set, MC = 1; met, miscount 0
+   * - F3
+     - With S(k) one input period before its phase and STEP on CK the step path had no room at ss_hot.
+     - high
+     - S(k) is clocked two input periods before its phase. The CKS gates and STEP flip-flops of the revised plan were built first and still left STEP 40 ps before its clock at 5.6 GHz, so the step is taken by four step flip-flops T(j), each clocked by converter j with no gate in between, from ADV, S(j+1) and not S(j+2) (design note Ring Step Path Through CKS).
+     - step_margin_ps and select_margin_ps printed by the core bench; see E2. input_margin at 6.2 GHz over four samples: miscount 6, 7, 9 and 9 (stretch, printed; 3, 0, 6 and 6 before the footer, signoff sim at commit d122220), where the CK pulse of one phase shrinks until the TSPC stages miss it, not the ring
+   * - F4
+     - The standby shares did not add up to the 1.5 uA budget.
+     - medium
+     - Shares of 0.5 uA for the selector and 0.9 uA for the other blocks.
+     - standby shares at ff_hot; met: phase_sel 0.367 uA and the other blocks 0.888 uA, 1.255 uA in all (CI run of commit ea54764)
+   * - F5
+     - The plan quoted a device voltage of 1.577 V that no longer held.
+     - low
+     - The plan was corrected.
+     - vco_device_voltage_fast_cold and vco_device_voltage_slow_cold; met, 1.46 V at ss, 1.32 V, -40 C (vco_tuning at ss_hot, commit 90dccba)
+   * - G1
+     - CKS as two gate levels and one STEP flip-flop into four ring tiles took 320 to 340 ps against 323 ps at 6.2 GHz.
+     - high
+     - As F3: no CKS, and each step flip-flop drives the input stages of two select flip-flops.
+     - as F3
+   * - G2
+     - A loaded select output delayed the end of the step, and a second step was taken.
+     - high
+     - Each select flip-flop has a light output for its NAND3 and a second stage for the ring wiring. ADV is taken by four small flip-flops on the converters rather than one on CK, whose load had cut the shortened CK pulse to 169 ps.
+     - as E2; the step shortens the second CK period of the FPRE period, so MC is read in the same FPRE period as before (datasheet section 4.2)

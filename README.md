@@ -1,6 +1,6 @@
 # Alnair
 
-Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Its standby current with PD high is specified below 2 uA, which the present design does not meet yet (section 2).
+Alnair is a hard macro for the 5 GHz WLAN synthesizer on IHP SG13G2, built from sg13_lv devices only. It holds a complementary LC VCO, a 15/16 dual-modulus prescaler built on imbalanced phase switching, and programmable P and S counters in SystemVerilog. The division ratio is 15P + S with 2 <= P <= 255 and S < P. The macro runs from one supply of 1.08 to 1.32 V over -40 to 125 C. Its standby current with PD high is specified below 2 uA.
 
 ## 1. Block Diagram
 
@@ -19,40 +19,39 @@ The prescaler divides the VCO by 4 in two CML stages, selects one of four 25 %-d
 
 ## 2. Results
 
-Unless a row names another run, the figures below come from the `signoff run` of signoff/alnair.toml and signoff/prescaler.toml in CI, in a clean clone of commit 2ab5e65 on 2026-12-23. The view says whether a figure comes from the schematic (transistor netlists with the wire loads of the core floorplan at 0.2 fF/um), the extraction of the drawn core, or the real-number model. The core is drawn and passes DRC and LVS, and its extraction divides by 15 at tt, but the drawn selector is not yet at speed, so no row of the macro is signed off on the extraction (drawn_core_whole in signoff/pending).
+The figures below come from the `signoff run` of signoff/alnair.toml and signoff/prescaler.toml in CI, in a clean clone of commit ea54764 with an empty HOME, on 2026-12-24. The view says whether a figure comes from the schematic (transistor netlists, the selector with the wire loads of a dense floorplan: 2 fF on every flip-flop inner net and 0.2 fF/um between tiles), the extraction of the drawn core, or the real-number model. signoff/alnair.toml ended SIGNOFF PASS. signoff/prescaler.toml ended SIGNOFF OPEN: DRC, LVS, extraction and the via fault pass, but the ring selector is still drawn by the interim netlist-driven script, and its extraction misses every period at tt, so no row of the macro runs on the extraction yet (drawn_core_whole and drawn_division_by_15 in signoff/pending).
 
 | Row | Limit | Worst figure (corner) | View | State |
 |---|---|---|---|---|
 | Input range, 4.5 to 5.6 GHz, 15 and 16 | miscount 0 at ss_hot | 0 in all six cases (ss_hot) | schematic | met on the schematic; the specification asks for the extraction, listed in signoff/pending |
-| Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.058 % (ss_cold) | schematic | met at every corner |
-| Wake-up to the first correct period | 200 ns | 75.0 ns (ss_cold) | schematic | met at every corner |
-| VCO coverage, low end | 5.15 GHz or below | 4.952 GHz (ss_hot), signoff sim of vco_tuning at commit 7572fab | schematic | met at every corner |
-| VCO coverage, high end | 5.35 GHz or above | 5.593 GHz (ff_hot), same run | schematic | met at every corner |
-| VCO amplitude | 400 mV differential peak | 852 mV (ss_hot), same run | schematic | met at every corner |
-| Standby, every band code | 2 uA | 3.83 uA (ff_hot), 2.87 uA of it in the selector | schematic | not met after three attempts (design note Selector Leakage in Standby), in signoff/pending |
-| Active power, divide-by-16 at 5.25 GHz | 12 mW | 7.42 mW (tt) | schematic | met |
-| Model agreement at 0.4 and 0.8 V | 1 % | 0.150 % (ff_hot), signoff sim of the model bench at commit 59b60d8 | model against schematic | met at every corner |
-| Phase noise at 1 MHz, Leeson and control-path estimate (stretch) | -102 dBc/Hz | -109.9 dBc/Hz (tt), tank -114.1 and control path -111.9 | schematic, .noise | printed, an estimate |
-| Quadrature phase error, 3 sigma of 20 samples (stretch) | 3 deg | -2.97 to 2.38 deg (tt) | schematic | met |
-| Counter testbench, failed checks | 0 | 0, signoff sim of the counters bench at commit a5abeb1 | model | met |
-| Counter reset, unknown outputs | 0 | 0, same run | model | met |
-| Counter setup slack, slow Liberty, 5 % derate | 0 ns or more | 0.206 ns, signoff sim of the flow bench at commit 61ed67b | routed counters | met |
-| Counter hold slack, fast Liberty, 5 % derate | 0 ns or more | 0.115 ns, same run | routed counters | met |
-| Counter routing violations | 0 | 0, same run | routed counters | met |
-| Input margin at 6.2 GHz, MC = 1 (project stretch row) | miscount 0 at ss_hot | 0 | schematic | met |
+| Function, P = 4, S = 3 (ratio 63) | period error 0.5 % | 0.066 % (ss_cold) | schematic | met at every corner |
+| Wake-up to the first correct period | 200 ns | 78.7 ns (ss_cold) | schematic | met at every corner |
+| VCO coverage, low end | 5.15 GHz or below | 4.950 GHz (ss_hot) | schematic | met at every corner |
+| VCO coverage, high end | 5.35 GHz or above | 5.606 GHz (ff_hot) | schematic | met at every corner |
+| VCO amplitude | 400 mV differential peak | 834 mV (ss_hot) | schematic | met at every corner |
+| Standby, every band code | 2 uA | 1.255 uA (ff_hot), 0.367 uA of it in the selector | schematic | met at every corner |
+| Active power, divide-by-16 at 5.25 GHz | 12 mW | 6.68 mW (tt) | schematic | met |
+| Model agreement at 0.4 and 0.8 V | 1 % | 0.169 % (ff_hot) | model against schematic | met at every corner |
+| Phase noise at 1 MHz (stretch) | -102 dBc/Hz | -109.8 dBc/Hz (tt) | schematic, .noise | printed, an estimate |
+| Quadrature phase error, 3 sigma of 20 samples (stretch) | 3 deg | -2.15 to 2.21 deg (tt) | schematic | met |
+| Counter testbench, failed checks | 0 | 0 | model | met |
+| Counter reset, unknown outputs | 0 | 0 | model | met |
+| Counter setup slack, slow Liberty, 5 % derate | 0 ns or more | 0.206 ns | routed counters | met |
+| Counter hold slack, fast Liberty, 5 % derate | 0 ns or more | 0.115 ns | routed counters | met |
+| Counter routing violations | 0 | 0 | routed counters | met |
+| Input margin at 6.2 GHz, MC = 1, four mismatch samples (project stretch row) | miscount 0 at ss_hot | 6, 7, 9 and 9 | schematic | not met, printed |
 | Core under mismatch, 5.6 GHz, MC = 1 (project row) | miscount 0 in 4 samples | 0 in all four (ss_hot) | schematic | met |
-| Selection upset recovery (project row) | miscount 0 | 0 from 0000 and from 1111 (tt) | schematic | met |
-| Division by 15 at 5.25 GHz (project row, prescaler.toml) | miscount 0 | 0 (tt) | extraction | met |
-| VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.378 V (ff_hot), 1.462 V at ss, 1.32 V, -40 C, same run | schematic | met at every corner and at both cold, high-supply crossings |
-| VCO coverage high end at ff, 1.32 V, -40 C (project row) | 5.35 GHz or above | 5.418 GHz, same run | schematic | met |
-| Model gain on each 0.2 V segment (project row) | 25 % | 13.6 % (tt), signoff sim of the model bench at commit 59b60d8 | model against schematic | met at every corner |
-| Model coverage (project rows) | 5.15 and 5.35 GHz | 4.894 to 5.654 GHz (tt), same run | model | met |
+| Selection upset recovery, 0000, 1111 and 1010 at MC = 0 and 1 (project row) | miscount 0 | 0 in all six (tt) | schematic | met |
+| Selection upset recovery, 1111 with the step flip-flops set (project row) | miscount 0 | 0 (tt) | schematic | met |
+| Division by 15 at 5.25 GHz (project row, prescaler.toml) | miscount 0 | 10 (tt) | extraction of the interim drawing | not met, in signoff/pending |
+| VCO device voltage (project rows, 1.5 V budget under the 1.6 V rating) | 1.5 V | 1.376 V (ff_hot), 1.460 V at ss, 1.32 V, -40 C | schematic | met at every corner and at both cold, high-supply crossings |
+| VCO coverage high end at ff, 1.32 V, -40 C (project row) | 5.35 GHz or above | 5.431 GHz | schematic | met |
+| Model gain on each 0.2 V segment (project row) | 25 % | 16.2 % (ss_hot) | model against schematic | met at every corner |
+| Model coverage (project rows) | 5.15 and 5.35 GHz | 4.896 to 5.658 GHz (tt) | model | met |
 
-In the same CI run, at ss_hot and 5.6 GHz with MC = 1, the core bench on the schematic shows a step margin of 121 ps and a least CK high time of 277 ps, and at 6.2 GHz 77 ps and 237 ps. Under mismatch the least step margin is 105 ps. The drawn core is 191.8 by 86.6 um, 16617 um2 (prescaler.area_um2 of that run). `make model` counts 1171 VCO edges per output period at P = 78 and S = 1 (commit a5abeb1).
+In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench shows a select margin of 90.3 ps, a step margin of 121.7 ps and a least CK high time of 243 ps, and under mismatch least margins of 76.7 and 107.2 ps. The selector draws 0.96 mA there and 1.00 to 1.04 mA at 6.2 GHz. At 6.2 GHz under mismatch the CK pulse of one phase shrinks until the TSPC stages miss it, so the stretch row input_margin is not met. The drawn core is 17722 um2 (prescaler.area_um2 of that run). All four planted faults were caught. `make model` counts 1171 VCO edges per output period at P = 78 and S = 1 (commit a5abeb1).
 
-The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 2ab5e65, hold every block's shortest bench at the five crossings. Every row is met there except standby, at 3.25 uA with fast devices at 1.08 V and 125 C and 3.83 uA with fast devices and wcs passives. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.465 V, with slow devices at 1.32 V and -40 C. The crossing runs predate the bias-rail hold that vco_tuning now applies for its first 25 ns, so that it reads the settled VCO (design note VCO Frequency Settling in Short Runs).
-
-CI of commit 673c557, in a clean clone with an empty HOME, took 29.1 minutes and 174.5 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, against 15.0 minutes and 96.5 CPU-minutes at commit 2ab5e65. The growth comes from the model bench at four corners, the flow, and vco_tuning, whose runs grew from 22.7 to 36.4 ns with the bias-rail hold and which also runs in the two band faults. signoff/alnair.toml ended SIGNOFF OPEN, with standby as the only failing item (in signoff/pending) and all five planted faults caught, and signoff/prescaler.toml ended SIGNOFF PASS. The figures in the table above were not taken again from that run.
+CI of commit ea54764 took 20.9 minutes and 100.9 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine. The crossings are described in the Alnair Crossing Runs (doc/crossings.rst).
 
 ## 3. Set-Up and Use
 
