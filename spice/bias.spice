@@ -27,9 +27,9 @@ XMP4  NP4   NPG   VDD   VDD   sg13_lv_pmos  w=10u   l=0.5u   ng=5      $ 5/12 IR
 * Each mirror output would leak into its PD pull-down with the full supply
 * across it. A series switch stacks a second off device, and the diode side
 * carries the same drop, so the copies keep their ratio.
-XSP0  NPG   PD    NP0   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2
-XSP1  VBC1  PD    NP1   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2
-XSP2  VBC2  PD    NP2   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2
+XSP0  NPG   PD    NP0   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2          $ stacks a second off device on the diode side
+XSP1  VBC1  PD    NP1   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2          $ same drop as XSP0, so the copies keep their ratio
+XSP2  VBC2  PD    NP2   VDD   sg13_lv_pmos  w=4u    l=0.3u   ng=2          $ same drop as XSP0, so the copies keep their ratio
 XSP4  VBNR  PD    NP4   VDD   sg13_lv_pmos  w=6.6u  l=0.3u   ng=3      $ 5/3 of XSP0 for its current
 
 * ---- VCO pair replica ------------------------------------------------------

@@ -193,8 +193,8 @@ XRD   PD    PDD   VSS   rhigh         w=0.5u   l=4u      $ about 11 kohm, as lon
 XCR   PDD   VSS   cap_cmim      w=10u    l=10u     $ 150 fF, 1.6 ns with XRD
 XRP1  RP    PD    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u         $ stacked with XRP2, off in standby
 XRP2  PDRB  PDD   RP    VDD   sg13_lv_pmos  w=0.5u   l=0.13u         $ stacked with XRP1, off in standby
-XRN1  PDRB  PD    VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
-XRN2  PDRB  PDD   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u
+XRN1  PDRB  PD    VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u   $ off in standby, so narrow
+XRN2  PDRB  PDD   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u   $ off in standby, so narrow
 XROP  PDR   PDRB  VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u         $ reset wiring and four converter gates
 XRON  PDR   PDRB  VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u         $ off in standby, so narrow
 
