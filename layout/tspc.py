@@ -16,7 +16,7 @@ ORIGIN = 0.8     # centre of the first strip
 # (first strip, width) of each single-finger device; neighbours of equal
 # width share a strip, so B, C and A need no wire
 NMOS = [(0, 0.3), (1, 0.3), (3, 2.0), (4, 2.0), (6, 1.5), (7, 1.5), (8, 1.5), (10, 1.2)]
-PMOS = [(3, 0.5), (4, 0.5), (5, 0.5), (7, 3.0), (8, 3.0), (10, 2.4)]
+PMOS = [(3, 1.0), (4, 1.0), (5, 1.0), (7, 3.0), (8, 3.0), (10, 2.4)]
 
 N_STRIPS = {0: "X", 1: "VSS", 2: "Z", 3: "Y", 5: "VSS", 6: "Z", 8: "VSS", 9: "Q", 10: "VSS", 11: "QB"}
 N_GATES  = {0: "Z", 1: "PD", 3: "CK", 4: "X", 6: "CK", 7: "Y", 8: "QB", 10: "Z"}
@@ -123,9 +123,6 @@ def draw_tspc(layout, name="tspc_div2"):
             c.vwire("metal1", xg, y_p_pad, MIDDLE[net], PAD)
             c.via(1, xg, MIDDLE[net])
             pin("middle", net, xg)
-
-    # The shared strip A of the 0.5 um stack is under Metal1's minimum area.
-    c.vwire("metal1", strip_x(4), Y_PMOS_BOT, Y_PMOS_BOT + 0.65, M1_WIDTH)
 
     # ---- tracks and columns ----------------------------------------------------
     for net, x_edge in EDGE.items():

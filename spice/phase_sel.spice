@@ -163,9 +163,9 @@ XNC   N2    C     VSS   SUB   sg13_lv_nmos  w=0.6u   l=0.13u   $ per instance
 * replica of XI1, so XI1 slices the CML swing at its middle. OUT follows IN
 * and is held low while PD is high.
 .subckt phase_sel_conv IN VTRIP PD OUT OUTS VDD VSS SUB
-XCC   IN    G     cap_cmim      w=5u     l=5u      $ 38 fF, nine times the XI1 gate
-XRB   VTRIP G     SUB   rhigh         w=0.5u   l=4u      $ about 12 kohm, tau 0.5 ns for a fast wake
-XI1   G     A     VDD   VSS   SUB   phase_sel_inv  wn=1u  wp=2u       $ copied four times in the bias replica
+XCC   IN    G     cap_cmim      w=5u     l=5u      $ 38 fF, about five times the XI1 gate
+XRB   VTRIP G     SUB   rhigh         w=0.5u   l=4u      $ about 12 kohm, tau 0.6 ns for a fast wake
+XI1   G     A     VDD   VSS   SUB   phase_sel_inv  wn=2u  wp=4u       $ offset to the replica moves the phase edges, copied four times there
 XG2   A     PD    B     VDD   VSS   SUB   phase_sel_nor2  wn=0.6u  wp=2.4u   $ one inverter
 XO1   B     BN    VDD   VSS   SUB   phase_sel_inv  wn=1.2u  wp=2.4u    $ taper into both drivers
 XO2   BN    OUT   VDD   VSS   SUB   phase_sel_inv  wn=2.4u  wp=4.8u   $ two NAND3 inputs and 3 fF, 50 ps edges at ss_hot
@@ -202,15 +202,15 @@ XRON  PDR   PDRB  VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u         $ off in st
 * NAND4 sits on VSS, because on VSSW its NMOS stack would carry VSSW down to
 * the clamp. The header cuts the 0.11 uA that its PMOS leak into the clamp.
 XCKC  CK    PDR   VSS   VSS   sg13_lv_nmos  w=0.5u   l=0.13u         $ only holds CK against leakage
-XCKH  VCK   PDR   VDD   VDD   sg13_lv_pmos  w=16u    l=0.13u  ng=8   $ eight times an input PMOS, costs 22 ps of CK high time
+XCKH  VCK   PDR   VDD   VDD   sg13_lv_pmos  w=24u    l=0.13u  ng=12  $ eight times an input PMOS
 
 * ---- power-down and converter bias -----------------------------------------
 XPDB  PDR   PDB   VDD   VSSW  VSS   phase_sel_inv  wn=0.4u  wp=0.8u    $ eleven reset devices, not timed
 * The replica is four converter inverters in parallel, so that VTRIP and the
 * converter inputs settle within 8 ns of PD release even at ss_cold.
-XSWT  VT    PD    VDD   VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=2  $ wide, so the replica sees nearly VDD
-XRPT  VTRIP VTRIP VT    VDD   sg13_lv_pmos  w=8u     l=0.13u  ng=4  $ four times the converter XI1
-XRNT  VTRIP VTRIP VSSW  VSS   sg13_lv_nmos  w=4u     l=0.13u  ng=4  $ four times the converter XI1
+XSWT  VT    PD    VDD   VDD   sg13_lv_pmos  w=16u    l=0.13u  ng=4  $ wide, so the replica sees nearly VDD
+XRPT  VTRIP VTRIP VT    VDD   sg13_lv_pmos  w=16u    l=0.13u  ng=8  $ four times the converter XI1
+XRNT  VTRIP VTRIP VSSW  VSS   sg13_lv_nmos  w=8u     l=0.13u  ng=8  $ four times the converter XI1
 XPDT  VTRIP PD    VSSW  VSS   sg13_lv_nmos  w=1u     l=0.13u   $ takes every converter input to VSSW in standby
 XCT   VTRIP VSS   cap_cmim      w=4u     l=4u      $ 24 fF, the four coupled input currents cancel
 
@@ -224,13 +224,18 @@ XCVQB QB    VTRIP PDR   CQB   CQBS  VDD   VSSW  VSS   phase_sel_conv
 * ---- multiplexer -----------------------------------------------------------
 * Phase k is the overlap of converter k and converter k-1, and the output
 * that starts it is on pin A. XB(k) is low during phase k while S(k) is set.
-XMX0  CI    CQB   S0    XB0   VDD   VSSW  VSS   phase_sel_nand3  wn=2u    wp=0.8u   $ one NAND4 input, 2 fF of wire
-XMX1  CQ    CI    S1    XB1   VDD   VSSW  VSS   phase_sel_nand3  wn=2u    wp=0.8u   $ one NAND4 input, 2 fF of wire
-XMX2  CIB   CQ    S2    XB2   VDD   VSSW  VSS   phase_sel_nand3  wn=2u    wp=0.8u   $ one NAND4 input, 2 fF of wire
-XMX3  CQB   CIB   S3    XB3   VDD   VSSW  VSS   phase_sel_nand3  wn=2u    wp=0.8u   $ one NAND4 input, 2 fF of wire
+* A phase lasts 179 ps at 5.6 GHz, too short for CK to reach the rail at
+* ss_cold through two gates of equal edges. The NAND3 pull-down and the NAND4
+* pull-up, which start CK, are therefore wide, and the narrower paths that end
+* it stretch CK to 1.3 to 1.8 input periods. A longer CK leaves the first TSPC
+* stage too little low time in the period that a step shortens.
+XMX0  CI    CQB   S0    XB0   VDD   VSSW  VSS   phase_sel_nand3  wn=3u    wp=1.2u   $ fast fall, a NAND4 input and 2 fF
+XMX1  CQ    CI    S1    XB1   VDD   VSSW  VSS   phase_sel_nand3  wn=3u    wp=1.2u   $ fast fall, a NAND4 input and 2 fF
+XMX2  CIB   CQ    S2    XB2   VDD   VSSW  VSS   phase_sel_nand3  wn=3u    wp=1.2u   $ fast fall, a NAND4 input and 2 fF
+XMX3  CQB   CIB   S3    XB3   VDD   VSSW  VSS   phase_sel_nand3  wn=3u    wp=1.2u   $ fast fall, a NAND4 input and 2 fF
 * The NMOS stack is split into two halves in opposite order, so CK charges
 * the same internal nodes whichever input falls.
-XMXO  XB0   XB1   XB2   XB3   CK    VCK   VDD   VSS   VSS   phase_sel_nand4s  wn=2.4u  wp=2u   $ TSPC clock pins and 5 fF of wire
+XMXO  XB0   XB1   XB2   XB3   CK    VCK   VDD   VSS   VSS   phase_sel_nand4s  wn=2.4u  wp=3u   $ fast rise into the TSPC clock pins and 6 fF
 
 * ---- select ring -----------------------------------------------------------
 * S(k) is taken on converter k-2, two input periods before phase k starts.

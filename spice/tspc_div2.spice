@@ -7,15 +7,15 @@
 .subckt tspc_div2 CK PD Q QB VDD VSS
 
 * ---- input latch -----------------------------------------------------------
-XP1   A     Z     VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ small load on Z, X has 2T of CK low to rise
-XP2   X     CK    A     VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ matches XP1
+XP1   A     Z     VDD   VDD   sg13_lv_pmos  w=1u     l=0.13u   $ X rises within the CK low time left by a step
+XP2   X     CK    A     VDD   sg13_lv_pmos  w=1u     l=0.13u   $ matches XP1
 XN1   X     Z     VSS   VSS   sg13_lv_nmos  w=0.3u   l=0.13u   $ small load on Z, discharges X while CK is high
 
 * ---- precharge stage -------------------------------------------------------
-XP3   Y     CK    VDD   VDD   sg13_lv_pmos  w=0.5u   l=0.13u   $ precharge over 2T of CK low
+XP3   Y     CK    VDD   VDD   sg13_lv_pmos  w=1u     l=0.13u   $ precharges Y within the same low time
 * Keep the clocked device on top: B is already low when CK rises, so the
 * falling drain cannot pull the floating X down through the gate of XN2.
-XN3   Y     CK    B     VSS   sg13_lv_nmos  w=2u     l=0.13u   $ drops Y in a third of the 110 ps CK high
+XN3   Y     CK    B     VSS   sg13_lv_nmos  w=2u     l=0.13u   $ drops Y early in the CK pulse
 XN2   B     X     VSS   VSS   sg13_lv_nmos  w=2u     l=0.13u   $ matches XN3
 
 * ---- output stage ----------------------------------------------------------
