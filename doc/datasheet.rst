@@ -178,6 +178,11 @@ The project adds the rows below, which guard the design choices behind the speci
      - 0 in every sample
      - ss_hot
      - schematic with dense-floorplan wire loads
+   * - Input range at the cold end, 5.6 GHz, MC = 0 and 1
+     - miscount 0
+     - 0 in both
+     - ss_cold
+     - schematic with dense-floorplan wire loads
    * - Recovery from a selection forced to 0000, 1111 or 1010, MC = 0 and 1
      - miscount 0
      - 0 in all six
@@ -349,6 +354,8 @@ The selection is a one-hot ring of four select flip-flops. Each drives its multi
 
 The ring gate is the input stage of each select flip-flop. A select holds only while no lower-numbered select is set, S0 holds always and is set while no select is, and the step into S(k) needs S(k+2) clear. Every flip-flop reloads on each of its clock edges, so the ring returns to one selected phase from any state, with the step flip-flops set or clear. PD sets S0, clears every other flip-flop and holds CK low.
 
+CK is the OR of the selected phase through the multiplexer NAND3 and a NAND4. A phase lasts one input period, 179 ps at 5.6 GHz, which is too short for two gates with equal edges to take CK to the rail with slow devices at -40 C. The NAND3 pull-down and the NAND4 pull-up, which start CK, are therefore wide, and the narrower paths that end it stretch CK to 1.3 to 1.8 input periods. A longer CK would leave the first TSPC stage too little low time in the period that a step shortens (design note CK Pulse Too Weak at the Slow, Cold Corner).
+
 The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM decoupling, so that it leaks little in standby (section 7.1). While it divides, the footer drops about 23 mV. The figures below come from the core and quad benches in the CI run of commit ea54764, on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles). The select margin is the time from S(k) settled to the start of phase k, and the step margin the time from a step flip-flop settled to the clock of the select that takes it, each the least over the window.
 
 .. list-table::
@@ -360,6 +367,9 @@ The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM d
    * - Input range, divide-by-15 and 16 correct
      - ss_hot, 400 mV differential peak sine, 4.5, 5.05 and 5.6 GHz
      - miscount 0 in all six cases
+   * - Input range at the cold end
+     - ss_cold, 400 mV differential peak sine, 5.6 GHz, MC = 0 and 1
+     - miscount 0 in both cases
    * - Margins at the top of the range
      - ss_hot, 5.6 GHz, MC = 1
      - select 90.3 ps, step 121.7 ps, least CK high 243 ps
@@ -617,7 +627,7 @@ Every figure of this datasheet comes from the benches below, which `signoff run 
      - Runs in CI
    * - core
      - prescaler at fin with a static MC, fed through 50 ohm from a sine
-     - input range, six cases at ss_hot; four mismatch samples at 5.6 GHz and the same four at 6.2 GHz (stretch) at ss_hot
+     - input range, six cases at ss_hot and two at 5.6 GHz at ss_cold; four mismatch samples at 5.6 GHz and the same four at 6.2 GHz (stretch) at ss_hot
    * - core_upset
      - prescaler with the selection forced to 0000, 1111 and 1010, and to 1111 with every step flip-flop set
      - seven cases at tt
@@ -657,7 +667,7 @@ The Alnair Crossing Runs, written by `make crossings` at commit ea54764, run eac
 13.3 Mismatch
 -------------
 
-The core runs four fixed-seed mismatch samples at ss_hot with MC = 1, at 5.6 GHz for core_mismatch and at 6.2 GHz for the stretch row input_margin, and the quad bench runs 20 at tt. ngspice draws every mismatch value of a sample from one stream in netlist order, and the bias block comes first in both benches, so a device added to the bias re-draws the samples of the dividers (design note Quadrature Spread After the Varactor Bias Change). The quad spread over 100 samples is -2.63 to 2.31 deg, with the threshold difference of the div2_quad clock tails behind about 64 % of the variance. The model's agreement and the crossings are judged without mismatch.
+The core runs four fixed-seed mismatch samples at ss_hot with MC = 1, at 5.6 GHz for core_mismatch and at 6.2 GHz for the stretch row input_margin, and the quad bench runs 20 at tt. ngspice draws every mismatch value of a sample from one stream in netlist order, and the bias block comes first in both benches, so a device added to the bias re-draws the samples of the dividers (design note Quadrature Spread After the Varactor Bias Change). Outside CI, the same four samples at ss_cold, 5.6 GHz and MC = 1 give a miscount of 0 and a least CK high time of 248 to 301 ps (signoff sim of the core bench at commit 50d2e94). The quad spread over 100 samples is -2.63 to 2.31 deg, with the threshold difference of the div2_quad clock tails behind about 64 % of the variance. The model's agreement and the crossings are judged without mismatch.
 
 13.4 Start-Up and Feedback
 --------------------------

@@ -240,6 +240,11 @@ The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan w
      - medium
      - Tiles at fixed coordinates with each net's points written out, no netlist reader and no route search.
      - open: the ring is drawn by the present script until the dense drawing replaces it
+   * - E6
+     - ss_cold, 5.6 GHz: CK peaks at 0.8 V and the first TSPC stage miscounts.
+     - high
+     - Wider CK-starting gates, TSPC precharge and slicing inverter (design note CK Pulse Too Weak at the Slow, Cold Corner).
+     - input_range_cold; met, miscount 0
    * - F1
      - A plain hold term keeps 1010 or 0101 and divides by 8 at MC = 0.
      - high

@@ -41,6 +41,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 | Counter routing violations | 0 | 0 | routed counters | met |
 | Input margin at 6.2 GHz, MC = 1, four mismatch samples (project stretch row) | miscount 0 at ss_hot | 6, 7, 9 and 9 | schematic | not met, printed |
 | Core under mismatch, 5.6 GHz, MC = 1 (project row) | miscount 0 in 4 samples | 0 in all four (ss_hot) | schematic | met |
+| Input range at the cold end, 5.6 GHz, MC = 0 and 1 (project row) | miscount 0 at ss_cold | 0 in both (ss_cold) | schematic | met |
 | Selection upset recovery, 0000, 1111 and 1010 at MC = 0 and 1 (project row) | miscount 0 | 0 in all six (tt) | schematic | met |
 | Selection upset recovery, 1111 with the step flip-flops set (project row) | miscount 0 | 0 (tt) | schematic | met |
 | Division by 15 at 5.25 GHz (project row, prescaler.toml) | miscount 0 | 10 (tt) | extraction of the interim drawing | not met, in signoff/pending |
