@@ -37,7 +37,7 @@ The macro pins are listed below. FPRE and MC join the analog core to the counter
    * - IREF
      - input
      - about 0.6 V
-     - 50 uA +/- 10 % driven into the pin by the chip bias network, which may remove it while PD is high
+     - 50 uA +/- 10 % driven into the pin by the chip bias network, which must remove it while PD is high, because PD ties the pin to VSS
    * - PD
      - input
      - CMOS
@@ -81,7 +81,7 @@ Every row of the specification is listed below with its limit and the worst figu
      - miscount 0
      - 0 in all six cases
      - ss_hot
-     - schematic with dense-floorplan wire loads (the specification asks for the extraction, see section 14)
+     - schematic with dense-floorplan wire loads; the specification asks for the extraction, where the present drawing gives no divided output at 5.6 GHz in either modulus (section 14)
    * - Function, P = 4, S = 3, period error
      - 0.5 %
      - 0.066 %
@@ -107,7 +107,7 @@ Every row of the specification is listed below with its limit and the worst figu
      - 834 mV
      - ss_hot
      - schematic
-   * - Standby current, PD high, every band code
+   * - Standby current, PD high, IREF removed, every band code
      - 2 uA
      - 1.255 uA
      - ff_hot
@@ -198,7 +198,7 @@ The project adds the rows below, which guard the design choices behind the speci
      - 10, not met (section 14)
      - tt
      - extraction of the interim drawing
-   * - VCO device voltage, start-up included
+   * - VCO device voltage, start with PD low
      - 1.5 V
      - 1.376 V
      - ff_hot
@@ -267,7 +267,7 @@ The VCO is a complementary cross-coupled LC oscillator. Its NMOS pair is coupled
 5.1 Bands
 ---------
 
-The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corner, from the vco_tuning bench (signoff sim of vco_tuning at commit 7572fab). The bench holds VBN and VBV at their operating point for the first 25 ns, so it reads the settled VCO (design note VCO Frequency Settling in Short Runs). The band that holds 5.25 GHz and its neighbours overlap, so every frequency from 5.15 to 5.35 GHz is reached at every corner.
+The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corner, from the vco_tuning bench (signoff sim of vco_tuning at commit 7572fab). The bench holds VBN and VBV at their operating point for the first 25 ns, so it reads the settled VCO (design note VCO Frequency Settling in Short Runs). The band that holds 5.25 GHz and its neighbours overlap, so every frequency from 5.15 to 5.35 GHz is reached at every corner. A band chosen at one temperature does not hold every channel over the whole temperature range, so the band must be chosen again after a large change of temperature.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,7 @@ The transistors' tuning gain of BAND 2, the band that holds 5.25 GHz at most cor
 5.3 Amplitude and Device Voltage
 --------------------------------
 
-The least differential peak amplitude over band codes and VCTRL is 1061 mV at tt, 852 mV at ss_hot, 984 mV at ss_cold and 1066 mV at ff_hot, against 400 mV. The tank is voltage-limited at the fast corners, where more current only adds harmonics. The largest voltage across any VCO device, start-up included, is 1.378 V at ff_hot and 1.462 V at ss devices, 1.32 V and -40 C, against the 1.6 V rating of the sg13_lv devices and a 1.5 V design budget. The pair draws 2.10 mA at tt and 1.51 to 2.78 mA over the corners (core_ma of the same run).
+The least differential peak amplitude over band codes and VCTRL is 1061 mV at tt, 852 mV at ss_hot, 984 mV at ss_cold and 1066 mV at ff_hot, against 400 mV. The tank is voltage-limited at the fast corners, where more current only adds harmonics. After a start with PD low, as the vco_tuning bench starts, the largest voltage across any VCO device is 1.378 V at ff_hot and 1.462 V at ss devices, 1.32 V and -40 C, against the 1.6 V rating of the sg13_lv devices and a 1.5 V design budget. A wake-up from standby, once the tank has settled to VDD, is not covered by these figures. VBV, the varactor gates and the band drivers then come up within a few nanoseconds of PD release and lift the tank through the coupling capacitors while the pair gates are still low, so the device voltage exceeds the 1.5 V budget at tt and ff_hot and the 1.6 V rating at 1.32 V and -40 C. The pair draws 2.10 mA at tt and 1.51 to 2.78 mA over the corners (core_ma of the same run).
 
 After PD release the tank's mean voltage steps as the oscillation builds up, and the pair coupling capacitors carry the step onto VBN, which returns through the replica with a time constant of about 26 ns at ss_cold. The frequency then drifts by up to 0.9 % over the first 100 ns after wake-up (5.218 to 5.264 GHz at ss_cold, signoff sim of the macro bench at commit 0a1d5f3), which the loop must track.
 
@@ -402,7 +402,7 @@ The drawn core passes DRC, LVS and extraction, but the ring is drawn by the inte
 7.1 Standby
 -----------
 
-With PD high the bias mirror, the VCO footer, the varactor and band ladders and the CML tails are off, and every CMOS node of the TSPC stages and the counters is held at a rail. The selector's ground is switched by its NMOS footer, so its nodes float towards VDD and its current is the footer's off current. PDR, a copy of PD whose fall is delayed until the switched ground is down, holds the ring reset and the converters off, and a clamp with a header on the CK stage holds CK low for the TSPC stages. The standby bench feeds each block from its own supply and prints each block's share. At ff_hot the macro draws 1.255 uA at every band code against the specification's 2 uA and the 1.5 uA budget, as the table below shows (standby bench at ff_hot, BAND 0, in the CI run of commit ea54764; the four band codes differ by less than 1 nA).
+With PD high the bias mirror, the VCO footer, the varactor and band ladders and the CML tails are off, and every CMOS node of the TSPC stages and the counters is held at a rail. The selector's ground is switched by its NMOS footer, so its nodes float towards VDD and its current is the footer's off current. PDR, a copy of PD whose fall is delayed until the switched ground is down, holds the ring reset and the converters off, and a clamp with a header on the CK stage holds CK low for the TSPC stages. The standby bench feeds each block from its own supply, with IREF removed, and prints each block's share. PD ties the IREF pin to VSS, so a reference left on in standby flows into the macro whole. At ff_hot the macro draws 1.255 uA at every band code against the specification's 2 uA and the 1.5 uA budget, as the table below shows (standby bench at ff_hot, BAND 0, in the CI run of commit ea54764; the four band codes differ by less than 1 nA).
 
 .. list-table::
    :header-rows: 1
@@ -662,7 +662,7 @@ Every figure of this datasheet comes from the benches below, which `signoff run 
 13.2 Crossings
 --------------
 
-The Alnair Crossing Runs, written by `make crossings` at commit ea54764, run each block's shortest bench at slow and cold devices at 1.32 V, fast and hot devices at 1.08 V, fast and cold devices at 1.32 V, and the two crossings of transistors against passives (ss devices with bcs resistors and capacitors, ff devices with wcs). Every row holds at every crossing. Standby is at most 1.255 uA, with fast devices and wcs passives, and 1.094 uA with fast devices at 1.08 V. No device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.46 V, with slow devices at 1.32 V and -40 C. The longest wake-up is 90.4 ns. Three crossing cases are kept as rows in CI: the device voltage at both cold, high-supply crossings and the coverage top with fast devices at 1.32 V and -40 C.
+The Alnair Crossing Runs, written by `make crossings` at commit ea54764, run each block's shortest bench at slow and cold devices at 1.32 V, fast and hot devices at 1.08 V, fast and cold devices at 1.32 V, and the two crossings of transistors against passives (ss devices with bcs resistors and capacitors, ff devices with wcs). Every row holds at every crossing. Standby is at most 1.255 uA, with fast devices and wcs passives, and 1.094 uA with fast devices at 1.08 V. After a start with PD low no device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.46 V, with slow devices at 1.32 V and -40 C. The longest wake-up is 90.4 ns. Three crossing cases are kept as rows in CI: the device voltage at both cold, high-supply crossings and the coverage top with fast devices at 1.32 V and -40 C.
 
 13.3 Mismatch
 -------------
@@ -730,7 +730,7 @@ The items below are not met or not built. The first two stand in signoff/pending
    * - Item
      - State
    * - Input range on the extracted core
-     - the ring selector is drawn by the interim netlist-driven script, not in dense rows, so input_range, core_mismatch, selection_upset and the macro's benches run on the schematic with the dense-floorplan wire loads
+     - the ring selector is drawn by the interim netlist-driven script, not in dense rows, so input_range, core_mismatch, selection_upset and the macro's benches run on the schematic with the dense-floorplan wire loads. The present drawing fails the input range: on its extraction at ss_hot and 5.6 GHz the core gives no divided output in either modulus (signoff sim of the core bench on signoff/prescaler.toml, commit 50d2e94)
    * - Division by 15 on the drawn core at tt
      - the interim drawing with the selector's footer misses 10 of 10 periods at 5.25 GHz on its extraction, with a select margin of 0.3 ps and a step margin of -15.1 ps, where it passed without the footer by 7 ps; the dense drawing is the fix (design note Selector Leakage in Standby)
    * - Input margin at 6.2 GHz under mismatch (stretch)

@@ -245,6 +245,11 @@ The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan w
      - high
      - Wider CK-starting gates, TSPC precharge and slicing inverter (design note CK Pulse Too Weak at the Slow, Cold Corner).
      - input_range_cold; met, miscount 0
+   * - E7
+     - The datasheet gave device voltages as covering wake-up, let IREF stay on in standby, and was silent on band choice over temperature and the drawn input range.
+     - medium
+     - Statements narrowed and added (datasheet sections 2, 5.1, 5.3, 7.1 and 14).
+     - documents only, no run
    * - F1
      - A plain hold term keeps 1010 or 0101 and divides by 8 at MC = 0.
      - high
