@@ -370,6 +370,9 @@ The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM d
    * - Input range at the cold end
      - ss_cold, 400 mV differential peak sine, 5.6 GHz, MC = 0 and 1
      - miscount 0 in both cases
+   * - Whole macro at the top of BAND 0, P = 4, S = 3
+     - ss_cold, VCTRL 0.46 V, VCO at 5.618 GHz (signoff sim of the macro bench at commit 50d2e94)
+     - 63 VCO periods in each of six FDIV periods
    * - Margins at the top of the range
      - ss_hot, 5.6 GHz, MC = 1
      - select 90.3 ps, step 121.7 ps, least CK high 243 ps
