@@ -49,6 +49,6 @@ four mismatch samples, ss_cold, 5.6 GHz     miscount 0, least CK high 248 to 301
 four mismatch samples, ss_hot, 5.6 GHz      miscount 0, select margin 65.5 to 76.2 ps, step margin 114.1 to 125.9 ps
 ==========================================  ===============================================================
 
-The whole macro at ss_cold with BAND 0 and VCTRL 0.46 V, where the VCO runs at 5.618 GHz, divides by 63 in each of six FDIV periods at P = 4 and S = 3, with a wake-up of 70.8 ns (signoff sim of the macro bench at commit 50d2e94). Before the fix every period there was wrong.
+The whole macro at ss_cold with BAND 0 and VCTRL 0.46 V, where the VCO runs at 5.618 GHz, divides by 63 in each of six FDIV periods at P = 4 and S = 3, with a wake-up of 70.8 ns (signoff sim of the macro bench at commit 50d2e94).
 
 The wider multiplexer and converters load the converter outputs more, so the select margin at ss_hot fell from 90.3 to 80.6 ps. The selector draws 1.06 mA at ss_hot and 5.6 GHz, 0.1 mA more than before.
