@@ -356,7 +356,7 @@ The ring gate is the input stage of each select flip-flop. A select holds only w
 
 CK is the OR of the selected phase through the multiplexer NAND3 and a NAND4. A phase lasts one input period, 179 ps at 5.6 GHz, which is too short for two gates with equal edges to take CK to the rail with slow devices at -40 C. The NAND3 pull-down and the NAND4 pull-up, which start CK, are therefore wide, and the narrower paths that end it stretch CK to 1.3 to 1.8 input periods. A longer CK would leave the first TSPC stage too little low time in the period that a step shortens (design note CK Pulse Too Weak at the Slow, Cold Corner).
 
-The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM decoupling, so that it leaks little in standby (section 7.1). While it divides, the footer drops about 23 mV. The figures below come from the core and quad benches in the CI run of commit ea54764, on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles). The select margin is the time from S(k) settled to the start of phase k, and the step margin the time from a step flip-flop settled to the clock of the select that takes it, each the least over the window.
+The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM decoupling, so that it leaks little in standby (section 7.1). While it divides, the footer drops 26 mV on average at ss_hot and 5.6 GHz (ngspice run of the core deck at commit 80d8871). The figures below come from the core and quad benches in the CI run of commit ea54764, on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles). The select margin is the time from S(k) settled to the start of phase k, and the step margin the time from a step flip-flop settled to the clock of the select that takes it, each the least over the window.
 
 .. list-table::
    :header-rows: 1

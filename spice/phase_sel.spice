@@ -184,7 +184,7 @@ XO3   BN    OUTS  VDD   VSS   SUB   phase_sel_inv  wn=2u    wp=4u      $ three f
 * VDD and VSS, so they keep working with the footer off.
 XFIP  FG    PD    VDD   VDD   sg13_lv_pmos  w=0.8u   l=0.13u         $ weak, spreads the footer turn-on to hold the wake inrush
 XFIN  FG    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.13u         $ turns the footer off at once
-XFT   VSSW  FG    VSS   VSS   sg13_lv_nmos  w=40u    l=0.13u  ng=20  $ 0.96 mA at ss_hot in 23 mV, 0.3 uA off at ff_hot
+XFT   VSSW  FG    VSS   VSS   sg13_lv_nmos  w=40u    l=0.13u  ng=20  $ 1.06 mA at ss_hot in 26 mV, 0.3 uA off at ff_hot
 XCD   VDD   VSSW  cap_cmim      w=36.5u  l=36.5u   $ 2.0 pF, holds the peak drop near the mean at fin/4
 
 * PDR is PD or PD delayed. It rises with PD and falls about 3 ns after it at
