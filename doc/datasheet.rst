@@ -665,7 +665,7 @@ Every figure of this datasheet comes from the benches below, which `signoff run 
 13.2 Crossings
 --------------
 
-The Alnair Crossing Runs, written by `make crossings` at commit ea54764, run each block's shortest bench at slow and cold devices at 1.32 V, fast and hot devices at 1.08 V, fast and cold devices at 1.32 V, and the two crossings of transistors against passives (ss devices with bcs resistors and capacitors, ff devices with wcs). Every row holds at every crossing. Standby is at most 1.255 uA, with fast devices and wcs passives, and 1.094 uA with fast devices at 1.08 V. After a start with PD low no device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.46 V, with slow devices at 1.32 V and -40 C. The longest wake-up is 90.4 ns. Three crossing cases are kept as rows in CI: the device voltage at both cold, high-supply crossings and the coverage top with fast devices at 1.32 V and -40 C.
+The Alnair Crossing Runs, written by `make crossings` at commit 50d2e94, run each block's shortest bench at slow and cold devices at 1.32 V, fast and hot devices at 1.08 V, fast and cold devices at 1.32 V, and the two crossings of transistors against passives (ss devices with bcs resistors and capacitors, ff devices with wcs). Every row holds at every crossing. Standby is at most 1.281 uA, with fast devices and wcs passives, and 1.118 uA with fast devices at 1.08 V. After a start with PD low no device exceeds 1.6 V at any crossing, and the largest VCO device voltage is 1.46 V, with slow devices at 1.32 V and -40 C. The longest wake-up is 82.2 ns. Three crossing cases are kept as rows in CI: the device voltage at both cold, high-supply crossings and the coverage top with fast devices at 1.32 V and -40 C.
 
 13.3 Mismatch
 -------------

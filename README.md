@@ -52,7 +52,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 
 In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench shows a select margin of 90.3 ps, a step margin of 121.7 ps and a least CK high time of 243 ps, and under mismatch least margins of 76.7 and 107.2 ps. The selector draws 0.96 mA there and 1.00 to 1.04 mA at 6.2 GHz. At 6.2 GHz under mismatch the CK pulse of one phase shrinks until the TSPC stages miss it, so the stretch row input_margin is not met. The drawn core is 17722 um2 (prescaler.area_um2 of that run). All four planted faults were caught. `make model` counts 1171 VCO edges per output period at P = 78 and S = 1 (commit a5abeb1).
 
-CI of commit ea54764 took 20.9 minutes and 100.9 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine. The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit ea54764, meet every row at the five crossings, with standby at most 1.255 uA and no device above 1.46 V after a start with PD low.
+CI of commit ea54764 took 20.9 minutes and 100.9 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine. The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 50d2e94, meet every row at the five crossings, with standby at most 1.281 uA and no device above 1.46 V after a start with PD low.
 
 ## 3. Set-Up and Use
 
