@@ -21,24 +21,19 @@ CHECK_VCTRLS = (0.4, 0.8)
 VCTRLS = (0.2, 0.4, 0.6, 0.8, 1.0)
 TARGET_GHZ = vco_tuning.TARGET_GHZ
 
-# The tank swings fully within 2 ns, and the fit is read 5 to 9 ns after
-# start. VBN still moves then, with a time constant of about 26 ns at
-# ss_cold, so agreement is checked on runs that hold the bias rails as
-# vco_tuning does and read its window.
-F_FLOOR_HZ = 4.4e9
-SETTLE_S = 5e-9
-STOP_S = 9e-9
-SETTLED_START_S = vco_tuning.SETTLE_PERIODS / vco_tuning.F_FLOOR_HZ
-SETTLED_STOP_S = (vco_tuning.SETTLE_PERIODS + vco_tuning.WINDOW_PERIODS) / vco_tuning.F_FLOOR_HZ
+# The tank swings fully within 2 ns, but VBN then returns to its operating
+# point with a time constant of about 26 ns at ss_cold. The bias rails are
+# held as in vco_tuning, and the frequency is read over its window.
+START_S = vco_tuning.SETTLE_PERIODS / vco_tuning.F_FLOOR_HZ
+STOP_S = (vco_tuning.SETTLE_PERIODS + vco_tuning.WINDOW_PERIODS) / vco_tuning.F_FLOOR_HZ
 MIN_EDGES = 12
-STEPS_PER_PERIOD = 40
 NODES = ("v(vcop)", "v(vcon)", "v(vbv)")
 
 # ---- Fixed shape of the tuning curve ----------------------------------------
 # Shared by every band and corner; only top, gain and knee are fitted.
-EDGE_SLOPE = 2.1
-SPAN_V = 0.85
-RESIDUAL = 0.022
+EDGE_SLOPE = 2.05
+SPAN_V = 0.8
+RESIDUAL = 0.018
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 MODEL_SOURCES = ("model/vco.sv", "benches/model_tb.sv")
@@ -52,23 +47,23 @@ class BenchError(Exception):
 # Transistor points
 # ----------------------------------------------------------------------------
 
-def deck_text(header, netlist, band, vctrl, wave, settled):
-    step = 1.0 / F_FLOOR_HZ / STEPS_PER_PERIOD
-    stop = SETTLED_STOP_S if settled else STOP_S
-    hold = f"* ---- Start-up hold of the bias rails ----\n{vco_tuning.hold_text(vco_tuning.HOLD_S)}\n" if settled else ""
+def deck_text(header, netlist, band, vctrl, wave):
+    step = 1.0 / vco_tuning.F_FLOOR_HZ / vco_tuning.STEPS_PER_PERIOD
     return f"""VCO model point, BAND {band}, VCTRL {vctrl} V
 .include {header}
 .include {netlist}
 
 {vco_tuning.circuit_text(band, vctrl)}
-{hold}
+* ---- Start-up hold of the bias rails ----
+{vco_tuning.hold_text(vco_tuning.HOLD_S)}
+
 * A symmetric netlist has no noise to start from: a 100 ps pulse kicks the
 * tank, and the divider starts from one valid state.
 IKICK 0 vcop pwl(0 0 50p 20u 100p 0)
 .ic v(dp)={{vdd}} v(dn)={{vdd-0.4}}
 
 .save {" ".join(NODES)}
-.tran {step:.4e} {stop:.4e} 0 {step:.4e}
+.tran {step:.4e} {STOP_S:.4e} 0 {step:.4e}
 
 .control
 run
@@ -78,10 +73,10 @@ wrdata {wave} {" ".join(NODES)}
 """
 
 
-def run_point(directory, header, netlist, band, vctrl, settled=False):
-    name = f"model_b{band}_v{vctrl:.1f}" + ("_settled" if settled else "")
+def run_point(directory, header, netlist, band, vctrl):
+    name = f"model_b{band}_v{vctrl:.1f}"
     wave = name + ".txt"
-    log = vco_tuning.run_ngspice(directory, name, deck_text(header, netlist, band, vctrl, wave, settled))
+    log = vco_tuning.run_ngspice(directory, name, deck_text(header, netlist, band, vctrl, wave))
     for line in log.splitlines():
         if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE):
             raise BenchError(f"{name}: {line.strip()}")
@@ -288,20 +283,15 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
 
     points = [(band, vctrl) for band in BANDS for vctrl in VCTRLS]
-    checked_points = [(band, vctrl) for band in BANDS for vctrl in CHECK_VCTRLS]
-    runs = [(point, False) for point in points] + [(point, True) for point in checked_points]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {run: pool.submit(run_point, directory, header, netlist, *run[0], run[1]) for run in runs}
+        jobs = {point: pool.submit(run_point, directory, header, netlist, *point) for point in points}
 
-    transistors, vbv, settled = {}, {}, {}
+    transistors, vbv = {}, {}
     failed = False
-    for (point, held), job in jobs.items():
+    for point, job in jobs.items():
         try:
             times, signals = edges.read_wrdata(job.result())
-            if held:
-                settled[point], _ = tank_frequency(times, signals, SETTLED_START_S)
-            else:
-                transistors[point], vbv[point] = tank_frequency(times, signals, SETTLE_S)
+            transistors[point], vbv[point] = tank_frequency(times, signals, START_S)
         except (BenchError, edges.EdgeError, vco_tuning.BenchError) as error:
             print(f"model: band {point[0]} vctrl {point[1]}: {error}", file=sys.stderr)
             failed = True
@@ -331,11 +321,8 @@ def main():
     for band, vctrl in points:
         print(f"# band {band} vctrl {vctrl:.1f}: transistors {transistors[(band, vctrl)] / 1e9:.5f} GHz, "
               f"model {model[(band, vctrl)] / 1e9:.5f} GHz, {errors[(band, vctrl)]:+.3f} %")
-    agreement = frequency_errors(settled, model, checked_points)
-    for band, vctrl in checked_points:
-        print(f"# band {band} vctrl {vctrl:.1f}: settled {settled[(band, vctrl)] / 1e9:.5f} GHz, "
-              f"model {model[(band, vctrl)] / 1e9:.5f} GHz, {agreement[(band, vctrl)]:+.3f} %")
-    print(f"model_error_pct = {abs(worst(agreement.values())):.3f}")
+    checked = [errors[(band, vctrl)] for band in BANDS for vctrl in CHECK_VCTRLS]
+    print(f"model_error_pct = {abs(worst(checked)):.3f}")
 
     # ---- gain per segment ----
     gains = []
