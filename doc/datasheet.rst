@@ -67,7 +67,7 @@ The macro pins are listed below. FPRE and MC join the analog core to the counter
 3. Electrical Characteristics
 =============================
 
-Every row of the specification is listed below with its limit and the worst figure over the corners that CI simulates. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives), with IREF at 50, 45, 45 and 55 uA. The view is schematic where the figure comes from the transistor netlists with estimated wire loads, extraction where it comes from the drawn prescaler, and model where it comes from the real-number model. Every figure comes from the CI run of commit ea54764 (signoff run of signoff/alnair.toml and signoff/prescaler.toml in a clean clone with an empty HOME).
+Every row of the specification is listed below with its limit and the worst figure over the corners that CI simulates. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives), with IREF at 50, 45, 45 and 55 uA. The view is schematic where the figure comes from the transistor netlists with estimated wire loads, extraction where it comes from the drawn prescaler, and model where it comes from the real-number model. Every figure comes from the CI run of commit ea54764 (signoff run of signoff/alnair.toml and signoff/prescaler.toml in a clean clone with an empty HOME), except those of the model rows, which come from signoff sim of the model bench at the four corners at commit c8a982c.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ Every row of the specification is listed below with its limit and the worst figu
      - schematic
    * - Model agreement at VCTRL 0.4 and 0.8 V
      - 1 %
-     - 0.169 %
+     - 0.121 %
      - ff_hot
      - model against schematic
    * - Phase noise at 1 MHz from 5.25 GHz (stretch)
@@ -215,17 +215,17 @@ The project adds the rows below, which guard the design choices behind the speci
      - schematic
    * - Model tuning gain per 0.2 V segment
      - 25 %
-     - 16.2 %
-     - ss_hot
+     - 15.0 %
+     - tt
      - model against schematic
    * - Model coverage, low end
      - 5.15 GHz or below
-     - 4.896 GHz
+     - 4.904 GHz
      - tt
      - model
    * - Model coverage, high end
      - 5.35 GHz or above
-     - 5.658 GHz
+     - 5.661 GHz
      - tt
      - model
 
@@ -296,7 +296,7 @@ The table below gives each band's frequency at VCTRL 0.2 and 1.0 V at each corne
 5.2 Tuning Curves and Gain
 --------------------------
 
-The tuning curves below come from the model bench, whose transistor points are the markers and whose fitted model is the line (tools/plots.py, from signoff sim of the model bench at commit 59b60d8). The gain is largest at the bottom of the range and falls where the varactors leave inversion, a knee that follows VBV. At the slow corners VBV sits inside the range, so the slope over 0.8 to 1.0 V is several times smaller than at 0.2 V. The phase-noise bench measures 461 MHz/V at 5.25 GHz at tt (CI run of commit 2ab5e65).
+The tuning curves below come from the model bench, whose transistor points are the markers and whose fitted model is the line (tools/plots.py, from signoff sim of the model bench at commit c8a982c). The gain is largest at the bottom of the range and falls where the varactors leave inversion, a knee that follows VBV. At the slow corners VBV sits inside the range, so the slope over 0.8 to 1.0 V is several times smaller than at 0.2 V. The phase-noise bench measures 461 MHz/V at 5.25 GHz at tt (CI run of commit 2ab5e65).
 
 .. image:: images/tuning_curves.png
    :width: 90 %
@@ -312,25 +312,25 @@ The transistors' tuning gain of BAND 2, the band that holds 5.25 GHz at most cor
      - 0.6 to 0.8 V
      - 0.8 to 1.0 V
    * - tt
-     - 441
-     - 383
-     - 308
-     - 70
+     - 439
+     - 392
+     - 311
+     - 66
    * - ss_hot
-     - 501
-     - 473
-     - 301
-     - 64
+     - 505
+     - 484
+     - 278
+     - 45
    * - ss_cold
-     - 443
-     - 397
-     - 202
-     - 15
+     - 460
+     - 382
+     - 147
+     - 12
    * - ff_hot
-     - 343
-     - 440
-     - 397
-     - 241
+     - 306
+     - 425
+     - 408
+     - 263
 
 
 5.3 Amplitude and Device Voltage
@@ -481,9 +481,9 @@ The real-number model (model/) runs in Icarus. vco_model gives each band's frequ
 
    f(V) = f_top + K * ( r (V - V_k) - w ln(1 + exp((V_k - V) / w)) + w ln(1 + exp((V_k - S - V) / w)) )
 
-   w = n k T / q,   n = 2.1,   S = 0.85 V,   r = 0.022
+   w = n k T / q,   n = 2.05,   S = 0.8 V,   r = 0.018
 
-with f_top, K and V_k fitted for each band through the transistor frequencies at VCTRL 0.2, 0.6 and 1.0 V at the corner being run. The Alnair VCO Model document gives the fit and the bench. The fitted parameters at the four corners follow (signoff sim of the model bench at commit 59b60d8, the parameter file that each run wrote).
+with f_top, K and V_k fitted for each band through the transistor frequencies at VCTRL 0.2, 0.6 and 1.0 V at the corner being run. The Alnair VCO Model document gives the fit and the bench. The fitted parameters at the four corners follow (signoff sim of the model bench at commit c8a982c, the parameter file that each run wrote).
 
 .. list-table::
    :header-rows: 1
@@ -496,80 +496,80 @@ with f_top, K and V_k fitted for each band through the transistor frequencies at
      - BAND 3
    * - tt
      - f_top (GHz)
-     - 5.6521
-     - 5.4572
-     - 5.2739
-     - 5.1139
+     - 5.6595
+     - 5.4663
+     - 5.2844
+     - 5.1246
    * - tt
      - K (MHz/V)
-     - 478.9
-     - 439.8
-     - 405.6
-     - 377.3
+     - 481.9
+     - 445.2
+     - 411.2
+     - 383.0
    * - tt
      - V_k (V)
-     - 0.790
-     - 0.783
-     - 0.776
-     - 0.771
+     - 0.792
+     - 0.784
+     - 0.775
+     - 0.768
    * - ss_hot
      - f_top (GHz)
-     - 5.8137
-     - 5.5790
-     - 5.3593
-     - 5.1710
+     - 5.8347
+     - 5.5981
+     - 5.3774
+     - 5.1875
    * - ss_hot
      - K (MHz/V)
-     - 585.4
-     - 534.0
-     - 490.3
-     - 451.6
+     - 598.6
+     - 547.3
+     - 504.0
+     - 469.4
    * - ss_hot
      - V_k (V)
-     - 0.748
-     - 0.741
-     - 0.731
-     - 0.726
+     - 0.733
+     - 0.722
+     - 0.708
+     - 0.697
    * - ss_cold
      - f_top (GHz)
-     - 5.6588
-     - 5.4409
-     - 5.2391
-     - 5.0629
+     - 5.7120
+     - 5.4906
+     - 5.2847
+     - 5.1059
    * - ss_cold
      - K (MHz/V)
-     - 505.5
-     - 458.2
-     - 415.5
-     - 380.4
+     - 516.3
+     - 466.2
+     - 423.0
+     - 384.8
    * - ss_cold
      - V_k (V)
-     - 0.700
-     - 0.695
-     - 0.691
-     - 0.686
+     - 0.670
+     - 0.665
+     - 0.659
+     - 0.656
    * - ff_hot
      - f_top (GHz)
-     - 5.6561
-     - 5.4819
-     - 5.3165
-     - 5.1698
+     - 5.6215
+     - 5.4541
+     - 5.2949
+     - 5.1531
    * - ff_hot
      - K (MHz/V)
-     - 465.9
-     - 430.0
-     - 396.9
-     - 369.7
+     - 457.1
+     - 423.7
+     - 392.8
+     - 366.2
    * - ff_hot
      - V_k (V)
-     - 0.943
-     - 0.940
-     - 0.937
-     - 0.933
+     - 0.970
+     - 0.967
+     - 0.969
+     - 0.969
 
-The model agrees with the transistors within 0.112 % at tt, 0.014 % at ss_hot, 0.073 % at ss_cold and 0.150 % at ff_hot at VCTRL 0.4 and 0.8 V, and its gain on each 0.2 V segment within 13.6, 2.4, 4.6 and 11.7 %. A quadratic through the same points of the same runs would miss the gain by up to 150 % at ss_cold. The model bench takes the transistor frequencies 5 to 9 ns after start, without the bias-rail hold of vco_tuning. At ss_cold the VCO still rises after that, so there the model lies about 1 % below the settled VCO. Fitted on held runs, the model meets model_agreement at every corner but misses model_gain at ss_hot (31.5 % on the 0.8 to 1.0 V segment of BAND 2), because the settled curve flattens more than the fixed shape allows (design note VCO Frequency Settling in Short Runs). This is an open item.
+The model bench holds VBN and VBV for the first 25 ns and reads the frequency over the window of vco_tuning, so the model is fitted and checked on the settled VCO (design note VCO Frequency Settling in Short Runs). The model agrees with the transistors within 0.088 % at tt, 0.020 % at ss_hot, 0.119 % at ss_cold and 0.121 % at ff_hot at VCTRL 0.4 and 0.8 V, and its gain on each 0.2 V segment within 15.0, 14.5, 14.7 and 10.6 % (same runs). A quadratic through the same points of the same runs would miss the gain by up to 184 % at ss_cold.
 
-make model runs the counter testbench around the model with the committed tt parameters and prints the ratio from exact VCO edge counts. At BAND 2 and VCTRL 0.6 V it counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4407 MHz from 5.2000 GHz.
+make model runs the counter testbench around the model with the committed tt parameters and prints the ratio from exact VCO edge counts. At BAND 2 and VCTRL 0.6 V it counts 1171 VCO edges per output period at P = 78 and S = 1, 4.4493 MHz from 5.2102 GHz (make model at commit 5c9c73b).
 
 
 12. Counters
@@ -712,7 +712,7 @@ In the CI run of commit ea54764 every fault was caught: the backward ring gave 1
 14. Open Items
 ==============
 
-The items below are not met or not built. The first two stand in signoff/pending with their figures. The last is a limit of the model bench under which no row fails, so it is listed here and in the design note VCO Frequency Settling in Short Runs.
+The items below are not met or not built. The first two stand in signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -725,5 +725,3 @@ The items below are not met or not built. The first two stand in signoff/pending
      - the interim drawing with the selector's footer misses 10 of 10 periods at 5.25 GHz on its extraction, with a select margin of 0.3 ps and a step margin of -15.1 ps, where it passed without the footer by 7 ps; the dense drawing is the fix (design note Selector Leakage in Standby)
    * - Input margin at 6.2 GHz under mismatch (stretch)
      - 6, 7, 9 and 9 miscounted periods in the four samples, because the CK pulse of one phase shrinks below what the TSPC stages count; it gates nothing
-   * - Model on the settled VCO
-     - the model bench fits and checks 5 to 9 ns after start, where the VCO at ss_cold still reads about 1 % low; fitted on the settled VCO the fixed shape misses model_gain at ss_hot (31.5 %), so the shape must be fitted again before the model bench can take the bias-rail hold of vco_tuning

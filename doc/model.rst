@@ -27,15 +27,15 @@ Three parameters are fitted for each band at each corner, through the transistor
      - Range over bands and corners
    * - f_top
      - frequency at the knee on the line above it
-     - 5.063 to 5.814 GHz
+     - 5.106 to 5.835 GHz
    * - K
      - tuning gain between the edges
-     - 370 to 585 MHz/V
+     - 366 to 599 MHz/V
    * - V_k
      - knee
-     - 0.686 to 0.943 V, within 0.06 V of VBV
+     - 0.656 to 0.970 V, within 0.08 V of VBV
 
-The shape constants below are shared by every band and corner. They were chosen from scratch sweeps of BAND 0 and BAND 3 in 0.1 V steps of VCTRL at the four corners.
+The shape constants below are shared by every band and corner. They were chosen by a search over n, S and r on the transistor frequencies of the runs in section 4, for close to the least worst segment gain error over the four corners. As a check, BAND 0 and BAND 3 were run on the bench's deck at 0.3, 0.5, 0.7 and 0.9 V at the four corners (scratch runs of commit c8a982c's deck). The model is within 0.093 % of these points, and its gain on the 0.2 V segments between them within 11.4 %.
 
 .. list-table::
    :header-rows: 1
@@ -44,13 +44,13 @@ The shape constants below are shared by every band and corner. They were chosen 
      - Value
      - Origin
    * - n
-     - 2.1
+     - 2.05
      - slope factor of the varactor edges
    * - S
-     - 0.85 V
+     - 0.8 V
      - distance from the lower edge, below which the varactors stay in inversion, to the knee
    * - r
-     - 0.022
+     - 0.018
      - residual slope from the depletion and junction capacitance, as a share of K
 
 The clock FVCO toggles every half period at the frequency of the present VCTRL and BAND. Its edges are placed on an absolute time line, so the 1 fs rounding of Icarus does not add up. PD high holds FVCO low at once, and an unknown PD or BAND gives an unknown FVCO. The model has no start-up time, amplitude, noise or supply dependence.
@@ -82,12 +82,12 @@ The top of the model is module alnair_model in model/alnair.sv. It holds vco_mod
      - output
      - logic
 
-The parameters come from a file that vco.sv includes through the macro VCO_PARAMS, by default tt.svh from model/params (compile with ``-I model/params``). model/params/tt.svh was written by ``signoff sim signoff/alnair.toml model --corner tt --samples 0 -j 2`` at commit 2f4a2b5, so the model runs on a fresh clone with no simulation. Every run of the model bench writes CORNER.svh into its own run folder.
+The parameters come from a file that vco.sv includes through the macro VCO_PARAMS, by default tt.svh from model/params (compile with ``-I model/params``). model/params/tt.svh was written by ``signoff sim signoff/alnair.toml model --corner tt --samples 0 -j 3`` at commit c8a982c, so the model runs on a fresh clone with no simulation. Every run of the model bench writes CORNER.svh into its own run folder.
 
 3. Model Bench
 ==============
 
-The model bench (benches/model.py, command bench model in signoff/alnair.toml) simulates the bias, VCO, lumped inductor and full-speed divider as in vco_tuning, at VCTRL 0.2, 0.4, 0.6, 0.8 and 1.0 V in each band. Each run lasts 9 ns and the frequency is taken from the differential zero crossings between 5 and 9 ns. The bench fits the model at 0.2, 0.6 and 1.0 V, writes the parameter file and runs the model in Icarus (benches/model_tb.sv), which counts 2000 periods of FVCO at each of the 20 points. It prints the figures below.
+The model bench (benches/model.py, command bench model in signoff/alnair.toml) simulates the bias, VCO, lumped inductor and full-speed divider as in vco_tuning, at VCTRL 0.2, 0.4, 0.6, 0.8 and 1.0 V in each band. Each run holds VBN and VBV at their operating point for the first 25 ns with the switches of vco_tuning, and the frequency is taken from the differential zero crossings between 27.3 and 36.4 ns, the window of vco_tuning. At 0.2, 0.6 and 1.0 V the bench therefore reads the frequencies that vco_tuning reads. The bench fits the model at 0.2, 0.6 and 1.0 V, writes the parameter file and runs the model in Icarus (benches/model_tb.sv), which counts 2000 periods of FVCO at each of the 20 points. It prints the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The planted band fault (MSB switch driven from BAND[0]) leaves the model with a 
 4. Results
 ==========
 
-The figures below come from ``signoff sim signoff/alnair.toml model --corner CORNER --samples 0 -j 2`` at commit 59b60d8, on the schematic.
+The figures below come from ``signoff sim signoff/alnair.toml model --corner CORNER --samples 0 -j 3`` at commit c8a982c, on the schematic. The wall time is that of one run with two ngspice processes in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -119,31 +119,33 @@ The figures below come from ``signoff sim signoff/alnair.toml model --corner COR
      - model_error_pct
      - gain_error_pct
      - Model coverage
-     - CPU time
+     - Wall time
    * - tt
-     - 0.112
-     - 13.6
-     - 4.894 to 5.654 GHz
-     - 102 s
-   * - ss_cold
-     - 0.073
-     - 4.6
-     - 4.874 to 5.662 GHz
-     - 99 s
+     - 0.088
+     - 15.0
+     - 4.904 to 5.661 GHz
+     - 268 s
    * - ss_hot
-     - 0.014
-     - 2.4
-     - 4.928 to 5.816 GHz
-     - 81 s
+     - 0.020
+     - 14.5
+     - 4.950 to 5.837 GHz
+     - 237 s
+   * - ss_cold
+     - 0.119
+     - 14.7
+     - 4.927 to 5.715 GHz
+     - 294 s
    * - ff_hot
-     - 0.150
-     - 11.7
-     - 4.898 to 5.644 GHz
-     - 88 s
+     - 0.121
+     - 10.6
+     - 4.879 to 5.606 GHz
+     - 233 s
 
-A quadratic through the same three points of each band, on the transistor frequencies of the same runs, is within 0.29 % at 0.4 and 0.8 V, but its worst segment gain is off by 91 % at tt, 150 % at ss_cold, 70 % at ss_hot and 27 % at ff_hot.
+The worst segment is 0.8 to 1.0 V at tt, ss_hot and ss_cold, where the transistors' step is smallest, and 0.2 to 0.4 V at ff_hot.
+
+A quadratic through the same three points of each band, on the transistor frequencies of the same runs, is within 0.30 % at 0.4 and 0.8 V, but its worst segment gain is off by 99 % at tt, 86 % at ss_hot, 184 % at ss_cold and 26 % at ff_hot.
 
 5. Limits
 =========
 
-The transistor frequencies are those of the first 9 ns after start. At ss_cold the VCO is still rising after that with a time constant of about 26 ns, and a 120 ns scratch run of BAND 0 ended 1.0 % (1.0 V) to 1.3 % (0.2 V) above the frequencies taken at 5 to 9 ns. The model follows the short runs, so at ss_cold it lies about 1 % below the settled VCO. The note VCO Frequency Settling gives the runs.
+The model gives the settled frequency as soon as PD falls. After PD release the transistors' frequency moves towards it with a time constant of about 26 ns at ss_cold, while VBN returns to its operating point, and the model leaves this drift out (design note VCO Frequency Settling in Short Runs).

@@ -43,7 +43,7 @@ cover high, ff_hot     BAND 0, 1.0 V  5.621 GHz   5.593 GHz      5.593 GHz
 cover high, fast cold  BAND 0, 1.0 V  5.439 GHz   5.418 GHz      5.418 GHz
 =====================  =============  ==========  =============  =============
 
-At 0a1d5f3 two of the errors favoured their rows, because the low end was read 0.7 % low at ss_cold and the high end 0.4 to 0.5 % high at the fast corners. Every settled value still meets its limit, the closest being 5.418 GHz against 5.35 GHz at the fast, cold crossing. The model bench fits and checks in a 5 to 9 ns window, so its rows compare like with like, but at ss_cold its model lies about 1 % below the settled frequency.
+At 0a1d5f3 two of the errors favoured their rows, because the low end was read 0.7 % low at ss_cold and the high end 0.4 to 0.5 % high at the fast corners. Every settled value still meets its limit, the closest being 5.418 GHz against 5.35 GHz at the fast, cold crossing. The model bench then fitted and checked in a 5 to 9 ns window, so its rows compared like with like, but at ss_cold its model lay about 1 % below the settled frequency (section 4).
 
 3. Fix
 ------
@@ -54,4 +54,27 @@ vco_tuning now starts from the running state instead. VBN and VBV run at their o
 
 The planted band fault leaves a narrower hole with the hold. At ff_hot BAND 0 now starts 20 MHz above 5.25 GHz (5.2696 GHz), where it started 41 MHz above before. The fault leaves BAND 0 as it is, and with the fault planted vco_tuning at ff_hot still misses both coverage rows (see Band Fault Hole Too Narrow).
 
-The model bench keeps its 5 to 9 ns window. The same hold tried in it, with the fit and check at 27 to 31 ns (signoff sim of the model bench at the four corners, not committed), met model_agreement everywhere (0.15 % at worst) and model_gain at tt (13.1 %), ss_cold (7.6 %) and ff_hot (12.4 %). At ss_hot model_gain read 31.5 % against the limit of 25 %, on the 0.8 to 1.0 V segment of BAND 2. The settled curve flattens there more than the fixed shape (EDGE_SLOPE, SPAN_V and RESIDUAL) allows, so that shape must be fitted again before the model bench can take the hold.
+The model bench kept its 5 to 9 ns window at first. The same hold tried in it, with the fit and check at 27 to 31 ns (signoff sim of the model bench at the four corners, not committed), met model_agreement everywhere (0.15 % at worst) and model_gain at tt (13.1 %), ss_cold (7.6 %) and ff_hot (12.4 %). At ss_hot model_gain read 31.5 % against the limit of 25 %, on the 0.8 to 1.0 V segment of BAND 2. The settled curve flattens there more than the fixed shape (EDGE_SLOPE, SPAN_V and RESIDUAL) allowed. Section 4 gives the refit that let the model bench take the hold.
+
+4. Model Refit
+--------------
+
+The specification's model row is judged against the transistors' settled frequency, while the model bench fitted and checked the model 5 to 9 ns after start, without the hold, where VBN is still returning at ss_cold. Commit c1ea565 checked model_agreement against runs with the hold of vco_tuning, read over its window of 27.3 to 36.4 ns, and kept the fit on the short runs. The model then missed the settled VCO by -1.486 % (BAND 0, 0.4 V) to -0.974 % (BAND 3, 0.8 V) at ss_cold and by +0.576 to +0.979 % (BAND 0, 0.4 V) at ff_hot (signoff sim of the model bench at commit c1ea565). Commit 1534a2e listed model_agreement in signoff/pending with these figures.
+
+Fitted on the held runs with the old shape (n = 2.1, S = 0.85 V, r = 0.022), the model met model_agreement within 0.156 % and model_gain within 21.2 %, the worst being BAND 3 from 0.8 to 1.0 V at ss_hot (signoff sim of the model bench at the four corners on commit 1534a2e, with the bench change of commit c8a982c but the old shape, uncommitted). Past the knee the settled curve is flatter than r = 0.022 gives. The shape was then searched over n, S and r on the transistor frequencies of these runs, for close to the least worst segment gain error over the corners, and set to n = 2.05, S = 0.8 V and r = 0.018. As a check, BAND 0 and BAND 3 were run on the same deck at 0.3, 0.5, 0.7 and 0.9 V at the four corners (scratch runs, not committed). Against these points the old shape was within 0.134 % and its gain on the 0.2 V segments between them within 16.3 %, and the new shape within 0.093 % and 11.4 %.
+
+Commit c8a982c fits and checks the model on the held runs with the new shape, and the row left signoff/pending. The figures of the model bench follow, from signoff sim at each corner. At c1ea565 only ss_cold and ff_hot were run.
+
+=======  ===================  ===================  ===================  ===================
+Corner   50d2e94, 5 to 9 ns   c1ea565, settled     old shape, settled   c8a982c
+                              check                fit                  
+=======  ===================  ===================  ===================  ===================
+tt       0.103 %, 13.2 %                           0.085 %, 11.4 %      0.088 %, 15.0 %
+ss_hot   0.031 %, 16.2 %                           0.030 %, 21.2 %      0.020 %, 14.5 %
+ss_cold  0.082 %, 7.0 %       1.486 %, 7.0 %       0.115 %, 8.3 %       0.119 %, 14.7 %
+ff_hot   0.169 %, 13.3 %      0.979 %, 13.3 %      0.156 %, 13.5 %      0.121 %, 10.6 %
+=======  ===================  ===================  ===================  ===================
+
+Each cell gives model_error_pct and gain_error_pct. The model coverage at tt is 4.904 to 5.661 GHz at c8a982c, the transistors' own coverage in vco_tuning (signoff sim of vco_tuning at tt on commit 5c9c73b), since the model passes through the frequencies at 0.2 and 1.0 V. With the planted band fault in a copy of commit c8a982c, the model bench at tt reads 5.25 GHz for both coverage ends and misses model_coverage_low and model_coverage_high. The committed tt parameters were written by the model bench at tt on commit c8a982c, and make model then counts 1171 VCO edges per output period at P = 78 and S = 1 (commit 5c9c73b).
+
+The held runs last 36.4 ns instead of 9 ns. The wall time of the model bench, with two ngspice processes, rose from 59 to 83 s per corner at commit 50d2e94 to 233 to 294 s at commit c8a982c, on a machine shared with other runs. At tt its CPU time rose from 140 s (commit 50d2e94) to 506 s (commit c8a982c with the band fault planted, whose runs are as long).
