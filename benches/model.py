@@ -21,21 +21,19 @@ CHECK_VCTRLS = (0.4, 0.8)
 VCTRLS = (0.2, 0.4, 0.6, 0.8, 1.0)
 TARGET_GHZ = vco_tuning.TARGET_GHZ
 
-# The tank swings fully within 2 ns. VBN then still moves with a time
-# constant of about 26 ns at ss_cold, which no short run waits out; the model
-# is fitted and checked in this same window, 5 to 9 ns after start.
-F_FLOOR_HZ = 4.4e9
-SETTLE_S = 5e-9
-STOP_S = 9e-9
+# The tank swings fully within 2 ns, but VBN then returns to its operating
+# point with a time constant of about 26 ns at ss_cold. The bias rails are
+# held as in vco_tuning, and the frequency is read over its window.
+START_S = vco_tuning.SETTLE_PERIODS / vco_tuning.F_FLOOR_HZ
+STOP_S = (vco_tuning.SETTLE_PERIODS + vco_tuning.WINDOW_PERIODS) / vco_tuning.F_FLOOR_HZ
 MIN_EDGES = 12
-STEPS_PER_PERIOD = 40
 NODES = ("v(vcop)", "v(vcon)", "v(vbv)")
 
 # ---- Fixed shape of the tuning curve ----------------------------------------
 # Shared by every band and corner; only top, gain and knee are fitted.
-EDGE_SLOPE = 2.1
-SPAN_V = 0.85
-RESIDUAL = 0.022
+EDGE_SLOPE = 2.05
+SPAN_V = 0.8
+RESIDUAL = 0.018
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 MODEL_SOURCES = ("model/vco.sv", "benches/model_tb.sv")
@@ -50,12 +48,15 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 
 def deck_text(header, netlist, band, vctrl, wave):
-    step = 1.0 / F_FLOOR_HZ / STEPS_PER_PERIOD
+    step = 1.0 / vco_tuning.F_FLOOR_HZ / vco_tuning.STEPS_PER_PERIOD
     return f"""VCO model point, BAND {band}, VCTRL {vctrl} V
 .include {header}
 .include {netlist}
 
 {vco_tuning.circuit_text(band, vctrl)}
+* ---- Start-up hold of the bias rails ----
+{vco_tuning.hold_text(vco_tuning.HOLD_S)}
+
 * A symmetric netlist has no noise to start from: a 100 ps pulse kicks the
 * tank, and the divider starts from one valid state.
 IKICK 0 vcop pwl(0 0 50p 20u 100p 0)
@@ -290,7 +291,7 @@ def main():
     for point, job in jobs.items():
         try:
             times, signals = edges.read_wrdata(job.result())
-            transistors[point], vbv[point] = tank_frequency(times, signals, SETTLE_S)
+            transistors[point], vbv[point] = tank_frequency(times, signals, START_S)
         except (BenchError, edges.EdgeError, vco_tuning.BenchError) as error:
             print(f"model: band {point[0]} vctrl {point[1]}: {error}", file=sys.stderr)
             failed = True
