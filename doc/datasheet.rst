@@ -735,6 +735,6 @@ The items below are not met or not built. The first two stand in signoff/pending
    * - Input range on the extracted core
      - the ring selector is drawn by the interim netlist-driven script, not in dense rows, so input_range, core_mismatch, selection_upset and the macro's benches run on the schematic with the dense-floorplan wire loads. The present drawing fails the input range: on its extraction at ss_hot and 5.6 GHz the core gives no divided output in either modulus (signoff sim of the core bench on signoff/prescaler.toml, commit 50d2e94)
    * - Division by 15 on the drawn core at tt
-     - the interim drawing with the selector's footer misses 10 of 10 periods at 5.25 GHz on its extraction, with a select margin of 0.3 ps and a step margin of -15.1 ps, where it passed without the footer by 7 ps; the dense drawing is the fix (design note Selector Leakage in Standby)
+     - the interim drawing with the selector's footer misses 10 of 10 periods at 5.25 GHz on its extraction, with a select margin of 5.3 ps and a step margin of -27.1 ps (signoff sim of the core bench on signoff/prescaler.toml at commit 50d2e94), where it passed without the footer by 7 ps; the dense drawing is the fix (design note Selector Leakage in Standby)
    * - Input margin at 6.2 GHz under mismatch (stretch)
      - 6, 7, 9 and 9 miscounted periods in the four samples, because the CK pulse of one phase shrinks below what the TSPC stages count; it gates nothing

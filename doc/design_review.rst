@@ -199,7 +199,7 @@ The revised plan was read once more before the core was drawn. The findings and 
      - A quadratic passes the model row and misstates the tuning gain.
      - low
      - The model carries the knee, and a row holds its gain per segment.
-     - model bench prints gain_error_pct for the row model_gain; met: 13.6 % at tt, 4.6 % at ss_cold, 2.4 % at ss_hot and 11.7 % at ff_hot, where a quadratic through the same points is 70 to 150 % off at tt and the slow corners and 27 % off at ff_hot (signoff sim of the model bench at commit 59b60d8)
+     - model bench prints gain_error_pct for the row model_gain; met: 15.0 % at tt, 14.7 % at ss_cold, 14.5 % at ss_hot and 10.6 % at ff_hot, where a quadratic through the same points is 86 to 184 % off at tt and the slow corners and 26 % off at ff_hot (signoff sim of the model bench at commit c8a982c)
 
 6. Review of the Drawn Core and the Ring Selector
 =================================================
