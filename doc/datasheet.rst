@@ -67,7 +67,7 @@ The macro pins are listed below. FPRE and MC join the analog core to the counter
 3. Electrical Characteristics
 =============================
 
-Every row of the specification is listed below with its limit and the worst figure over the corners that CI simulates. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives), with IREF at 50, 45, 45 and 55 uA. The view is schematic where the figure comes from the transistor netlists with estimated wire loads, extraction where it comes from the drawn prescaler, and model where it comes from the real-number model. Every figure comes from the CI run of commit ea54764 (signoff run of signoff/alnair.toml and signoff/prescaler.toml in a clean clone with an empty HOME), except those of the model rows, which come from signoff sim of the model bench at the four corners at commit c8a982c.
+Every row of the specification is listed below with its limit and the worst figure over the corners that CI simulates. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs passives) and ff_hot (1.32 V, 125 C, bcs passives), with IREF at 50, 45, 45 and 55 uA. The view is schematic where the figure comes from the transistor netlists with estimated wire loads, extraction where it comes from the drawn prescaler, and model where it comes from the real-number model. Every figure comes from the CI run of commit e059ec7 (signoff run of signoff/alnair.toml and signoff/prescaler.toml in a clean clone with an empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +84,12 @@ Every row of the specification is listed below with its limit and the worst figu
      - schematic with dense-floorplan wire loads; the specification asks for the extraction, where the present drawing gives no divided output at 5.6 GHz in either modulus (section 14)
    * - Function, P = 4, S = 3, period error
      - 0.5 %
-     - 0.066 %
-     - ss_cold
+     - 0.086 %
+     - ss_hot
      - schematic
    * - Wake-up to the first period within 0.5 %
      - 200 ns
-     - 78.7 ns
+     - 71.7 ns
      - ss_cold
      - schematic
    * - VCO coverage, low end
@@ -109,12 +109,12 @@ Every row of the specification is listed below with its limit and the worst figu
      - schematic
    * - Standby current, PD high, IREF removed, every band code
      - 2 uA
-     - 1.255 uA
+     - 1.281 uA
      - ff_hot
      - schematic
    * - Active power, divide-by-16 at 5.25 GHz
      - 12 mW
-     - 6.68 mW
+     - 6.86 mW
      - tt
      - schematic
    * - Model agreement at VCTRL 0.4 and 0.8 V
@@ -129,7 +129,7 @@ Every row of the specification is listed below with its limit and the worst figu
      - schematic, .noise and Leeson fit
    * - Quadrature phase error, 3 sigma of 20 samples (stretch)
      - 3 deg
-     - -2.15 to 2.21 deg
+     - -2.18 to 2.24 deg
      - tt
      - schematic
    * - Counter testbench, failed checks
@@ -170,7 +170,7 @@ The project adds the rows below, which guard the design choices behind the speci
      - View
    * - Input margin, divide-by-15 at 6.2 GHz, four mismatch samples (stretch)
      - miscount 0
-     - 6, 7, 9 and 9, not met
+     - 0, 3, 4 and 0, not met
      - ss_hot
      - schematic with dense-floorplan wire loads
    * - Core under mismatch, 5.6 GHz, MC = 1, four samples
@@ -356,7 +356,7 @@ The ring gate is the input stage of each select flip-flop. A select holds only w
 
 CK is the OR of the selected phase through the multiplexer NAND3 and a NAND4. A phase lasts one input period, 179 ps at 5.6 GHz, which is too short for two gates with equal edges to take CK to the rail with slow devices at -40 C. The NAND3 pull-down and the NAND4 pull-up, which start CK, are therefore wide, and the narrower paths that end it stretch CK to 1.3 to 1.8 input periods. A longer CK would leave the first TSPC stage too little low time in the period that a step shortens (design note CK Pulse Too Weak at the Slow, Cold Corner).
 
-The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM decoupling, so that it leaks little in standby (section 7.1). While it divides, the footer drops 26 mV on average at ss_hot and 5.6 GHz (ngspice run of the core deck at commit 80d8871). The figures below come from the core and quad benches in the CI run of commit ea54764, on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles). The select margin is the time from S(k) settled to the start of phase k, and the step margin the time from a step flip-flop settled to the clock of the select that takes it, each the least over the window.
+The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM decoupling, so that it leaks little in standby (section 7.1). While it divides, the footer drops 26 mV on average at ss_hot and 5.6 GHz (ngspice run of the core deck at commit 80d8871). The figures below come from the core and quad benches in the CI run of commit e059ec7, on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles). The select margin is the time from S(k) settled to the start of phase k, and the step margin the time from a step flip-flop settled to the clock of the select that takes it, each the least over the window.
 
 .. list-table::
    :header-rows: 1
@@ -375,16 +375,16 @@ The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM d
      - 63 VCO periods in each of six FDIV periods
    * - Margins at the top of the range
      - ss_hot, 5.6 GHz, MC = 1
-     - select 90.3 ps, step 121.7 ps, least CK high 243 ps
+     - select 80.6 ps, step 127.4 ps, least CK high 322 ps
    * - Under mismatch, four fixed-seed samples
      - ss_hot, 5.6 GHz, MC = 1
-     - miscount 0, select 76.7 to 84.9 ps, step 107.2 to 122.8 ps, least CK high 209 ps
+     - miscount 0, select 65.5 to 76.2 ps, step 114.1 to 125.9 ps, least CK high 306 ps
    * - Input margin, four fixed-seed samples (stretch)
      - ss_hot, 6.2 GHz, MC = 1
-     - miscount 6, 7, 9 and 9, not met; least CK high 72 to 164 ps
+     - miscount 0, 3, 4 and 0, not met; least CK high 281 to 303 ps
    * - Selector supply current
      - ss_hot, MC = 1, 4.5, 5.6 and 6.2 GHz
-     - 0.79, 0.96 and 1.00 to 1.04 mA
+     - 0.88, 1.06 and 1.15 mA
    * - Recovery from a selection forced to 0000, 1111 or 1010
      - tt, 5.25 GHz, MC = 0 and 1
      - miscount 0 in all six
@@ -393,9 +393,9 @@ The selector runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM d
      - miscount 0
    * - Quadrature phase error of div2_quad, 3 sigma over 20 samples
      - tt, 5.6 GHz
-     - -2.15 to 2.21 deg, 20 of 20 samples complete
+     - -2.18 to 2.24 deg, 20 of 20 samples complete
 
-At 6.2 GHz under mismatch the ring still steps in time, but the CK pulse of one phase shrinks until the TSPC stages miss it, so the multiplexer and the converters set that limit. The footer's drop lowered the 6.2 GHz result from 3, 0, 6 and 6 miscounted periods to 6, 7, 9 and 9 (design note Selector Leakage in Standby).
+At 6.2 GHz three input periods last 484 ps, and CK, stretched for the cold corner, leaves as little as 98 ps of low time after a step (sample 3, signoff sim of the core bench at commit db55251). In two of the four mismatch samples the ring then misses the next step, so the stretch of CK sets that limit. Before the stretch the same samples miscounted 6, 7, 9 and 9 periods, because the CK pulse of one phase shrank until the TSPC stages missed it (design note CK Pulse Too Weak at the Slow, Cold Corner).
 
 The drawn core passes DRC, LVS and extraction, but the ring is drawn by the interim netlist-driven script, and on its extraction the prescaler misses every period at tt and 5.25 GHz (signoff/prescaler.toml, same run). The input range is therefore stated on the schematic and stands open in section 14.
 
@@ -405,7 +405,7 @@ The drawn core passes DRC, LVS and extraction, but the ring is drawn by the inte
 7.1 Standby
 -----------
 
-With PD high the bias mirror, the VCO footer, the varactor and band ladders and the CML tails are off, and every CMOS node of the TSPC stages and the counters is held at a rail. The selector's ground is switched by its NMOS footer, so its nodes float towards VDD and its current is the footer's off current. PDR, a copy of PD whose fall is delayed until the switched ground is down, holds the ring reset and the converters off, and a clamp with a header on the CK stage holds CK low for the TSPC stages. The standby bench feeds each block from its own supply, with IREF removed, and prints each block's share. PD ties the IREF pin to VSS, so a reference left on in standby flows into the macro whole. At ff_hot the macro draws 1.255 uA at every band code against the specification's 2 uA and the 1.5 uA budget, as the table below shows (standby bench at ff_hot, BAND 0, in the CI run of commit ea54764; the four band codes differ by less than 1 nA).
+With PD high the bias mirror, the VCO footer, the varactor and band ladders and the CML tails are off, and every CMOS node of the TSPC stages and the counters is held at a rail. The selector's ground is switched by its NMOS footer, so its nodes float towards VDD and its current is the footer's off current. PDR, a copy of PD whose fall is delayed until the switched ground is down, holds the ring reset and the converters off, and a clamp with a header on the CK stage holds CK low for the TSPC stages. The standby bench feeds each block from its own supply, with IREF removed, and prints each block's share. PD ties the IREF pin to VSS, so a reference left on in standby flows into the macro whole. At ff_hot the macro draws 1.281 uA at every band code against the specification's 2 uA and the 1.5 uA budget, as the table below shows (standby bench at ff_hot, BAND 0, in the CI run of commit e059ec7; the four band codes differ by less than 1 nA).
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +414,7 @@ With PD high the bias mirror, the VCO footer, the varactor and band ladders and 
      - Standby current at ff_hot
      - Budget
    * - phase_sel
-     - 0.367 uA
+     - 0.393 uA
      - 0.5 uA
    * - div2_full and div2_quad
      - 0.498 uA
@@ -432,15 +432,15 @@ With PD high the bias mirror, the VCO footer, the varactor and band ladders and 
      - 0.888 uA
      - 0.9 uA
    * - whole macro
-     - 1.255 uA
+     - 1.281 uA
      - 1.5 uA
 
-At tt the macro draws 0.0065 uA, at ss_hot 0.045 uA and at ss_cold 0.0006 uA (same run). The four attempts to switch the selector's supply are recorded in the design note Selector Leakage in Standby, and the cuts in the other blocks in the design note Standby Leakage Outside the Selector.
+At tt the macro draws 0.0066 uA, at ss_hot 0.046 uA and at ss_cold 0.0006 uA (same run). The four attempts to switch the selector's supply are recorded in the design note Selector Leakage in Standby, and the cuts in the other blocks in the design note Standby Leakage Outside the Selector.
 
 7.2 Wake-Up
 -----------
 
-The wake-up time runs from PD release to the end of the first divided period within 0.5 % of the ratio times the VCO period. It is the settling time before the counters start plus one output period. At P = 4 and S = 3 (ratio 63, one output period of 12 ns) the macro bench gives 52.6 ns at ff_hot, 59.2 ns at tt, 71.4 ns at ss_hot and 78.7 ns at ss_cold, against 200 ns (CI run of commit ea54764). At ratio 1171 one output period alone is 223 ns at 5.25 GHz, so the first correct period of that ratio ends about 63 ns plus 223 ns, or about 290 ns, after PD release at ss_cold. The specification's row is stated and measured at P = 4 and S = 3.
+The wake-up time runs from PD release to the end of the first divided period within 0.5 % of the ratio times the VCO period. It is the settling time before the counters start plus one output period. At P = 4 and S = 3 (ratio 63, one output period of 12 ns) the macro bench gives 52.5 ns at ff_hot, 58.1 ns at tt, 68.4 ns at ss_hot and 71.7 ns at ss_cold, against 200 ns (CI run of commit e059ec7). At ratio 1171 one output period alone is 223 ns at 5.25 GHz, so the first correct period of that ratio ends about 60 ns plus 223 ns, or about 283 ns, after PD release at ss_cold. The specification's row is stated and measured at P = 4 and S = 3.
 
 The plot below shows the VCO frequency, averaged over 16 periods, and the error of each divided period after PD release at ss_cold (tools/plots.py, from the macro bench run signoff sim signoff/alnair.toml macro --corner ss_cold at commit 2ab5e65). The VCO starts within about 30 ns, and the counters leave reset on the second FPRE edge.
 
@@ -450,7 +450,7 @@ The plot below shows the VCO frequency, averaged over 16 periods, and the error 
 8. Power
 ========
 
-Divide-by-16 at 5.25 GHz at tt (VCTRL 0.44 V, BAND 2, in the CI run of commit ea54764), the macro draws 6.68 mW against 12 mW. The VCO pair takes about 2.1 mA of it.
+Divide-by-16 at 5.25 GHz at tt (VCTRL 0.44 V, BAND 2, in the CI run of commit e059ec7), the macro draws 6.86 mW against 12 mW. The VCO pair takes about 2.1 mA of it.
 
 9. Phase Noise
 ==============
@@ -479,7 +479,7 @@ The stretch row is -102 dBc/Hz. The bench's IREF source and the loop filter are 
 10. Layout
 ==========
 
-The core (div2_full, div2_quad, phase_sel and both tspc_div2 stages) is drawn as one cell, prescaler, by layout/prescaler.py, which places the kit's PCells for each block and wires the blocks. The ring selector is drawn by the interim script layout/selector.py, which reads the selector's netlist and routes it in rows with routing channels, at 103.4 by 87.1 um with its footer and decoupling MIM. The cell passes DRC and LVS in signoff/prescaler.toml and is 17722 um2 (prescaler.area_um2 of the CI run of commit ea54764), but its extraction misses every period at tt (section 6). The selector's drawing in dense standard-cell rows, within 1500 um2, is still to come. The VCO, its inductor, the bias block and the counters are not drawn. The plot below is written by make gds (layout/prescaler.py) at the same commit.
+The core (div2_full, div2_quad, phase_sel and both tspc_div2 stages) is drawn as one cell, prescaler, by layout/prescaler.py, which places the kit's PCells for each block and wires the blocks. The ring selector is drawn by the interim script layout/selector.py, which reads the selector's netlist and routes it in rows with routing channels, at 110.5 by 87.6 um with its footer and decoupling MIM. The cell passes DRC and LVS in signoff/prescaler.toml and is 18370 um2 (prescaler.area_um2 of the CI run of commit e059ec7), but its extraction misses every period at tt (section 6). The selector's drawing in dense standard-cell rows, within 1500 um2, is still to come. The VCO, its inductor, the bias block and the counters are not drawn. The plot below is written by make gds (layout/prescaler.py) at the same commit.
 
 .. image:: images/prescaler_layout.png
    :width: 90 %
@@ -720,7 +720,7 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
      - tests/faults/counter_swallow.patch
      - counter_bench
 
-In the CI run of commit ea54764 every fault was caught: the backward ring gave 10 miscounted periods from 1111 with the step flip-flops set, the band fault gave 5.25 GHz for the model's low end at tt, the counter fault gave 4694 failed checks, and the via fault failed LVS of the prescaler.
+In the CI run of commit e059ec7 every fault was caught: the backward ring gave 10 miscounted periods from 1111 with the step flip-flops set, the band fault gave 5.25 GHz for the model's low end at tt, the counter fault gave 4694 failed checks, and the via fault failed LVS of the prescaler.
 
 14. Open Items
 ==============
@@ -737,4 +737,4 @@ The items below are not met or not built. The first two stand in signoff/pending
    * - Division by 15 on the drawn core at tt
      - the interim drawing with the selector's footer misses 10 of 10 periods at 5.25 GHz on its extraction, with a select margin of 5.3 ps and a step margin of -27.1 ps (signoff sim of the core bench on signoff/prescaler.toml at commit 50d2e94), where it passed without the footer by 7 ps; the dense drawing is the fix (design note Selector Leakage in Standby)
    * - Input margin at 6.2 GHz under mismatch (stretch)
-     - 6, 7, 9 and 9 miscounted periods in the four samples, because the CK pulse of one phase shrinks below what the TSPC stages count; it gates nothing
+     - 0, 3, 4 and 0 miscounted periods in the four samples, because CK, stretched for the cold corner, leaves too little low time after a step; it gates nothing

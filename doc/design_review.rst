@@ -204,7 +204,7 @@ The revised plan was read once more before the core was drawn. The findings and 
 6. Review of the Drawn Core and the Ring Selector
 =================================================
 
-The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan was then revised around a one-hot select ring. Findings E1 to E5 come from that run and from reading the netlists and the layout script, F1 to F5 from a reading of the revised plan, and G1 and G2 from a second reading of its selector. The states below are on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles), from the CI run of commit ea54764 in a clean clone unless a row names another run.
+The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan was then revised around a one-hot select ring. Findings E1 to E5 come from that run and from reading the netlists and the layout script, F1 to F5 from a reading of the revised plan, and G1 and G2 from a second reading of its selector. E6 and E7 were found later, on the slow, cold corner and in the datasheet. The states below are on the schematic with the dense-floorplan wire loads (2 fF on every flip-flop inner net and 0.2 fF/um between tiles), from the CI run of commit e059ec7 in a clean clone unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -219,22 +219,22 @@ The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan w
      - The drawn selector of 8333 um2 misses periods on its extraction at ss_hot from 4.5 GHz on (miscount 1 at MC = 0 and 9 at MC = 1) and gives no CK at 5.6 GHz.
      - high
      - The Gray pointer, decode, target register and step-request pair were replaced by the one-hot ring, to be drawn in dense standard-cell rows.
-     - input_range, core_mismatch and selection_upset met on the schematic (miscount 0 in the six input-range cases and in four mismatch samples at 5.6 GHz). The interim drawing of the ring by the present script, 103.4 by 87.1 um with the footer, misses every period at tt on its extraction, so the rows stay on the schematic until the dense drawing; open, drawn_core_whole and drawn_division_by_15 in signoff/pending
+     - input_range, core_mismatch and selection_upset met on the schematic (miscount 0 in the six input-range cases and in four mismatch samples at 5.6 GHz). The interim drawing of the ring by the present script, 110.5 by 87.6 um with the footer, misses every period at tt on its extraction, so the rows stay on the schematic until the dense drawing; open, drawn_core_whole and drawn_division_by_15 in signoff/pending
    * - E2
      - The wire-load estimate left the flip-flops' inner nets out, where the drawn tiles carry 8 to 16 fF.
      - high
      - The schematic carries 2 fF on every flip-flop inner net and the loads of a five-row floorplan of about 1390 um2, listed beside them in the selector's netlist.
-     - core bench at ss_hot, 5.6 GHz, MC = 1: select margin 90.3 ps and step margin 121.7 ps, and under four mismatch samples 76.7 to 84.9 ps and 107.2 to 122.8 ps
+     - core bench at ss_hot, 5.6 GHz, MC = 1: select margin 80.6 ps and step margin 127.4 ps, and under four mismatch samples 65.5 to 76.2 ps and 114.1 to 125.9 ps
    * - E3
      - Standby 3.83 uA at ff_hot, 2.87 uA of it in the selector, and a header cost the input range because the selector drew 1.7 mA.
      - high
      - The ring has fewer devices and runs on a ground switched by a 40 um NMOS footer with 2 pF of MIM, a delayed reset and a headed CK stage. In the bias the mirror's leakage paths are stacked with PD switches, and the VCO footer was narrowed to 32 um (design notes Selector Leakage in Standby and Standby Leakage Outside the Selector).
-     - standby at every band code with each block's share; met: 1.255 uA at ff_hot, 0.367 uA of it in phase_sel. The selector draws 0.96 mA at 5.6 GHz and 1.00 to 1.04 mA at 6.2 GHz at ss_hot (CI run of commit ea54764). On the interim drawing the footer costs drawn_division_by_15 at tt, open in signoff/pending
+     - standby at every band code with each block's share; met: 1.281 uA at ff_hot, 0.393 uA of it in phase_sel. The selector draws 1.06 mA at 5.6 GHz and 1.15 mA at 6.2 GHz at ss_hot (CI run of commit e059ec7). On the interim drawing the footer costs drawn_division_by_15 at tt, open in signoff/pending
    * - E4
      - CI took 209 CPU-minutes against a ceiling of 200, with the band fault rerunning vco_tuning at every corner twice.
      - medium
      - One band fault on model_coverage_low at tt, the quad run ended at its last measured edge, the macro's PD released at 2 ns, and the core window started at 13 ns, 1 ns after the last wrong period at 6.2 GHz.
-     - CI of commit ea54764 in a clean clone with an empty HOME: 20.9 minutes and 100.9 CPU-minutes on 8 cores (README)
+     - CI of commit e059ec7 in a clean clone with an empty HOME: 25.9 minutes and 149.4 CPU-minutes on 8 cores, after the model bench moved to the settled VCO (README)
    * - E5
      - The layout script is a generator, with a netlist flattener and a track router, and draws rows about 20 um tall with routing channels.
      - medium
@@ -264,12 +264,12 @@ The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan w
      - With S(k) one input period before its phase and STEP on CK the step path had no room at ss_hot.
      - high
      - S(k) is clocked two input periods before its phase. The CKS gates and STEP flip-flops of the revised plan were built first and still left STEP 40 ps before its clock at 5.6 GHz, so the step is taken by four step flip-flops T(j), each clocked by converter j with no gate in between, from ADV, S(j+1) and not S(j+2) (design note Ring Step Path Through CKS).
-     - step_margin_ps and select_margin_ps printed by the core bench; see E2. input_margin at 6.2 GHz over four samples: miscount 6, 7, 9 and 9 (stretch, printed; 3, 0, 6 and 6 before the footer, signoff sim at commit d122220), where the CK pulse of one phase shrinks until the TSPC stages miss it, not the ring
+     - step_margin_ps and select_margin_ps printed by the core bench; see E2. input_margin at 6.2 GHz over four samples: miscount 0, 3, 4 and 0 (stretch, printed), where CK, stretched for ss_cold (E6), leaves too little low time after a step; 6, 7, 9 and 9 before the stretch and 3, 0, 6 and 6 before the footer (signoff sim at commit d122220)
    * - F4
      - The standby shares did not add up to the 1.5 uA budget.
      - medium
      - Shares of 0.5 uA for the selector and 0.9 uA for the other blocks.
-     - standby shares at ff_hot; met: phase_sel 0.367 uA and the other blocks 0.888 uA, 1.255 uA in all (CI run of commit ea54764)
+     - standby shares at ff_hot; met: phase_sel 0.393 uA and the other blocks 0.888 uA, 1.281 uA in all (CI run of commit e059ec7)
    * - F5
      - The plan quoted a device voltage of 1.577 V that no longer held.
      - low
