@@ -68,7 +68,7 @@ The plan was reviewed before any circuit was drawn. Each finding below names the
      - counter testbench, P = 0 and 1 with several S and S >= P at P = 2, 3, 15 and 255; met: every output period is 16 max(P, 2) VCO periods with VALID low and FDIV high for one FPRE period at P < 2 (signoff sim of the counters bench, commit a5abeb1)
 
 2. Cases of the Second Review
-============================
+=============================
 
 A second reading of the plan raised four more cases. Each was taken to the shortest run that shows it.
 
