@@ -32,7 +32,7 @@ Equal edges give a CK of one input period that never reaches the rail at ss_cold
 2. Mismatch
 -----------
 
-With that multiplexer, four mismatch samples at 5.6 GHz and MC = 1 (signoff sim of the core bench) gave one sample at ss_hot with a miscount of 3 and two at ss_cold with 1 and 6. At ss_hot the CK low time after a step fell to 167 ps, and the ring missed the next step. The first TSPC stage's precharge and input PMOS were widened from 0.5 to 1 um, which cleared ss_hot. At ss_cold one sample still missed, because its converter outputs overlapped by only 125 ps for one phase. Each converter slices a 1.4 GHz wave at VTRIP, so the offset of its slicing inverter against the replica moves the phase edges by tens of picoseconds, and at ss_cold the converters' high times spread from 309 to 363 ps. The slicing inverter was doubled to 2 and 4 um, with the replica doubled to match, which halves the variance of that offset. Doubling its input capacitor as well gave the same result and slowed the converters' start, so the capacitor stayed at 38 fF.
+With that multiplexer, four mismatch samples at 5.6 GHz and MC = 1 (signoff sim of the core bench on the schematic of commit 02a2763 with the sizes of each step changed, not committed) gave one sample at ss_hot with a miscount of 3 and two at ss_cold with 1 and 6. At ss_hot the CK low time after a step fell to 167 ps, and the ring missed the next step. The first TSPC stage's precharge and input PMOS were widened from 0.5 to 1 um, which cleared ss_hot. At ss_cold one sample still missed, because its converter outputs overlapped by only 125 ps for one phase. Each converter slices a 1.4 GHz wave at VTRIP, so the offset of its slicing inverter against the replica moves the phase edges by tens of picoseconds, and at ss_cold the converters' high times spread from 309 to 363 ps. The slicing inverter was doubled to 2 and 4 um, with the replica doubled to match, which halves the variance of that offset. Doubling its input capacitor as well gave the same result and slowed the converters' start, so the capacitor stayed at 38 fF.
 
 3. Result
 ---------
@@ -51,4 +51,4 @@ four mismatch samples, ss_hot, 5.6 GHz      miscount 0, select margin 65.5 to 76
 
 The whole macro at ss_cold with BAND 0 and VCTRL 0.46 V, where the VCO runs at 5.618 GHz, divides by 63 in each of six FDIV periods at P = 4 and S = 3, with a wake-up of 70.8 ns (signoff sim of the macro bench at commit 50d2e94).
 
-The wider multiplexer and converters load the converter outputs more, so the select margin at ss_hot fell from 90.3 to 80.6 ps. The selector draws 1.06 mA at ss_hot and 5.6 GHz, 0.1 mA more than before.
+The wider multiplexer and converters load the converter outputs more, so the select margin at ss_hot fell from 90.3 ps (CI run of commit ea54764) to 80.6 ps. The selector draws 1.06 mA at ss_hot and 5.6 GHz, against 0.96 mA in that CI run.
