@@ -234,7 +234,7 @@ The drawn core of commit bfb151b was extracted and run at ss_hot, and the plan w
      - CI took 209 CPU-minutes against a ceiling of 200, with the band fault rerunning vco_tuning at every corner twice.
      - medium
      - One band fault on model_coverage_low at tt, the quad run ended at its last measured edge, the macro's PD released at 2 ns, and the core window started at 13 ns, 1 ns after the last wrong period at 6.2 GHz.
-     - CI of commit e059ec7 in a clean clone with an empty HOME: 25.9 minutes and 149.4 CPU-minutes on 8 cores, after the model bench moved to the settled VCO (README)
+     - CI in a clean clone with an empty HOME, after the model bench moved to the settled VCO: 149.4 CPU-minutes on commit e059ec7 and 156.1 on commit 6ddc3c3, over the ceiling of 150; open (README)
    * - E5
      - The layout script is a generator, with a netlist flattener and a track router, and draws rows about 20 um tall with routing channels.
      - medium

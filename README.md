@@ -52,7 +52,7 @@ The figures below come from the `signoff run` of signoff/alnair.toml and signoff
 
 In the same run, at ss_hot and 5.6 GHz with MC = 1, the core bench shows a select margin of 80.6 ps, a step margin of 127.4 ps and a least CK high time of 322 ps, and under mismatch least margins of 65.5 and 114.1 ps. At ss_cold and 5.6 GHz they are 91.6 ps, 137.1 ps and 308 ps. The selector draws 1.06 mA at ss_hot and 5.6 GHz and 1.15 mA at 6.2 GHz. At 6.2 GHz under mismatch the CK pulse, stretched for the cold corner, leaves too little low time after a step in two samples, and the ring misses the next step, so the stretch row input_margin is not met. The drawn core is 18370 um2 (prescaler.area_um2 of that run). All four planted faults were caught. `make model` counts 1171 VCO edges per output period at P = 78 and S = 1 (commit 5c9c73b).
 
-CI of commit e059ec7 took 25.9 minutes and 149.4 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, against a ceiling of 150. The model bench, whose runs now read the settled VCO after the 25 ns bias-rail hold, takes about 40 CPU-minutes more than it did, so the budget has almost no room left. The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 50d2e94, meet every row at the five crossings, with standby at most 1.281 uA and no device above 1.46 V after a start with PD low.
+CI of commit e059ec7 took 25.9 minutes and 149.4 CPU-minutes (user time of `time bash .ci/run`) on an 8-core machine, and a second run on commit 6ddc3c3, which changes documents only, took 27.2 minutes and 156.1 CPU-minutes. That is over the ceiling of 150 CPU-minutes. The model bench, whose runs now read the settled VCO after the 25 ns bias-rail hold, takes about 40 CPU-minutes more than it did, and its runs must be shortened before the next landing. The Alnair Crossing Runs (doc/crossings.rst), from `make crossings` at commit 50d2e94, meet every row at the five crossings, with standby at most 1.281 uA and no device above 1.46 V after a start with PD low.
 
 ## 3. Set-Up and Use
 
